@@ -1,0 +1,60 @@
+# Kotrel build: netlists from xschem, the RTL for d_cosim, the main run and the checks
+
+export PDK_ROOT ?= /opt/pdk
+XSCHEMRC := xschem/xschemrc
+BUILD := build
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+
+.PHONY: all build netlist rtl run test check clean
+
+all: run
+
+build: netlist rtl $(BUILD)/xschem/kotrel_analog.top.spice $(BUILD)/xschem/cdac.spice
+
+netlist: $(NETLISTS)
+
+rtl: $(BUILD)/rtl/sar_cosim.vvp
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and some
+# parallel runs fail unless undo is kept in memory. A non-zero exit also
+# flags an unconnected pin.
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+# The DAC array, typed out again to compare with the committed copy
+$(BUILD)/xschem/cdac.spice: xschem/cdac.py
+	@mkdir -p $(@D)
+	python3 $< $@
+
+# The benches take the leaf blocks from signoff, so they include the top level alone
+$(BUILD)/xschem/kotrel_analog.top.spice: $(BUILD)/xschem/kotrel_analog.spice
+	awk '/^\.subckt kotrel_analog /{keep=1} keep{print} keep && /^\.ends/{exit}' $< > $@
+	@grep -q '^\.ends' $@
+
+# SAR logic for ngspice's d_cosim (Icarus)
+$(BUILD)/rtl/sar_cosim.vvp: rtl/sar_logic.sv benches/sar_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# One conversion run at typical, which prints its codes
+run: build
+	signoff sim signoff/kotrel.toml adc --corner tt
+	@grep -h '^conversion\|^fit\|code_error_lsb' $(BUILD)/signoff/kotrel.sim.adc/spec/adc/tt/command.log
+
+test: build
+	python3 -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

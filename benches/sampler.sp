@@ -1,0 +1,121 @@
+Kotrel sampler bench: bootstrap switch, one DAC side and its drivers
+* The n side at its preset (bit 9 at vref) tracks a 1.2 V input, the top of
+* the range where the switch is weakest. Once the sample is taken the source
+* steps to 0 V, so the held plate sees the switch's worst leakage, and the
+* plate holds for 1.8 us with the DAC still. Then bit 9 falls and bit 0 rises.
+
+.include ../build/xschem/bootstrap_switch.spice
+.include ../build/xschem/cdac_driver.spice
+.include ../xschem/cdac.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vin_level=1.2
+
+* supplies: the analog side ramps up with sample held low, as in reset
+vdd vdd 0 pwl(0 0 200n {vdd})
+vref vref_source 0 {vref}
+rref vref_source vref 10
+vlogic vlogic 0 {vdd}
+
+* input, stepping away from the held level 20 ns after the sampling instant
+vsource source 0 pwl(0 {vin_level} 1097.5n {vin_level} 1107.5n 0)
+rsource source vin 1k
+
+* switch, array and drivers
+xswitch vin top sample vdd 0 bootstrap_switch
+xdac top bot[9] bot[8] bot[7] bot[6] bot[5] bot[4] bot[3] bot[2] bot[1] bot[0] 0 cdac
+xdriver in[9] in[8] in[7] in[6] in[5] in[4] in[3] in[2] in[1] in[0]
++ bot[9] bot[8] bot[7] bot[6] bot[5] bot[4] bot[3] bot[2] bot[1] bot[0] vref vdd 0 cdac_driver
+
+* logic side: pulse sources through 50 Ohm into kit buffers on their own supply
+* sample rises at 500 ns and falls at the sampling instant, 577 ns later
+vsample sample_source 0 pulse(0 {vdd} 500n 1n 1n 576n 10u)
+rsample sample_source sample_a 50
+xbuffer_sample sample_a 0 0 vlogic vlogic sample sky130_fd_sc_hd__buf_2
+
+* bit 9 starts at its preset and falls 1.9 us after sampling, bit 0 rises 200 ns later
+vbit9 bit9_source 0 pulse({vdd} 0 2977n 1n 1n 10u 20u)
+rbit9 bit9_source in9_a 50
+xbuffer9 in9_a 0 0 vlogic vlogic in[9] sky130_fd_sc_hd__buf_2
+vbit0 bit0_source 0 pulse(0 {vdd} 3177n 1n 1n 10u 20u)
+rbit0 bit0_source in0_a 50
+xbuffer0 in0_a 0 0 vlogic vlogic in[0] sky130_fd_sc_hd__buf_2
+vlow low_source 0 0
+rlow low_source low_a 50
+xbuffer8 low_a 0 0 vlogic vlogic in[8] sky130_fd_sc_hd__buf_2
+xbuffer7 low_a 0 0 vlogic vlogic in[7] sky130_fd_sc_hd__buf_2
+xbuffer6 low_a 0 0 vlogic vlogic in[6] sky130_fd_sc_hd__buf_2
+xbuffer5 low_a 0 0 vlogic vlogic in[5] sky130_fd_sc_hd__buf_2
+xbuffer4 low_a 0 0 vlogic vlogic in[4] sky130_fd_sc_hd__buf_2
+xbuffer3 low_a 0 0 vlogic vlogic in[3] sky130_fd_sc_hd__buf_2
+xbuffer2 low_a 0 0 vlogic vlogic in[2] sky130_fd_sc_hd__buf_2
+xbuffer1 low_a 0 0 vlogic vlogic in[1] sky130_fd_sc_hd__buf_2
+
+* charge injection needs a tight tolerance: at the default reltol the pedestal
+* moves by 2 mV with the time step
+.option reltol=1e-5
+
+.control
+set num_threads=1
+save v(top) v(vin) v(source) v(sample) v(sample_source) v(bit9_source) v(bit0_source)
++ v(xswitch.boost_top) v(xswitch.boost_bot) v(bot[9]) v(bot[0]) v(vdd)
+tran 0.1n 3.4u
+let lsb = 2.34e-3
+meas tran supply find v(vdd) at=3u
+let half = supply/2
+
+* boost capacitor just before the first sampling edge after power-up
+let boost = v(xswitch.boost_top) - v(xswitch.boost_bot)
+let boost_v = 0
+let boost_found = 0
+meas tran t_first_edge when v(sample_source)=$&half rise=1
+meas tran boost_found find boost at=$&t_first_edge
+let boost_v = boost_found
+echo "boost_v = $&boost_v"
+
+* track error at the sampling instant, the 50 % point of the logic's sample
+* edge. The buffer and the switch's own inverter start turning the gate off
+* before the buffered edge reaches 50 %, so that point is already too late.
+let track_error_lsb = 1e9
+meas tran t_sample when v(sample_source)=$&half fall=1
+let err = v(top) - v(source)
+meas tran track_error find err at=$&t_sample
+let track_error_lsb = abs(track_error)/lsb
+echo "track_error_lsb = $&track_error_lsb"
+
+* pedestal from charge injection, 10 ns after the instant
+let t_held = t_sample + 10n
+meas tran pedestal find err at=$&t_held
+let pedestal_lsb = pedestal/lsb
+echo "pedestal_lsb = $&pedestal_lsb"
+
+* droop over the 1.8 us of a conversion, DAC still, from after the input step
+let t_held = t_sample + 40n
+let t_end = t_held + 1.8u
+let droop_lsb = 1e9
+meas tran held_start find v(top) at=$&t_held
+meas tran held_end find v(top) at=$&t_end
+let droop_lsb = abs(held_end - held_start)/lsb
+echo "droop_lsb = $&droop_lsb"
+
+* bit 9 settling to 1/4 LSB: both sides settle alike, so each plate must
+* come within 1/8 LSB of its final value
+let settle_ns = 1e9
+let t_step = 0
+meas tran t_step when v(bit9_source)=$&half fall=1
+let t_final = t_step + 195n
+meas tran top_final find v(top) at=$&t_final
+let settle_err = abs(v(top) - top_final) - lsb/8
+meas tran t_settled when settle_err=0 fall=last from=$&t_step to=$&t_final
+let settle_ns = (t_settled - t_step)*1e9
+echo "settle_ns = $&settle_ns"
+
+* bit 0 step, for the record
+let t_step0 = 0
+meas tran t_step0 when v(bit0_source)=$&half rise=1
+let t_final0 = t_step0 + 190n
+meas tran top_final0 find v(top) at=$&t_final0
+let bit0_step_lsb = (top_final0 - top_final)/lsb
+echo "bit0_step_lsb = $&bit0_step_lsb"
+.endc
+.end

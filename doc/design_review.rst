@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the requirements, the plan and the locked limits. They
+worked concrete cases through it by reading and arithmetic, with small numpy
+models of an ideal quantizer and SAR, and ran no circuit simulation. Every
+finding was checked against the plan and the plan was fixed. No limit was
+eased. The right-hand column names the run that covers each finding, and says
+where that run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With the SAR register on the p side and the usual rule (a 1 keeps the
+       bit), +0.3 V converges to 1023 instead of 640, every negative input to
+       0, and top_n is driven to -0.5 V, forward-biasing the switch diffusion.
+     - high
+     - R drives the n side (dac_n = R, dac_p = ~R), the preset is 512, q = 1
+       (top_p above top_n) keeps the trial bit, and data = R.
+     - adc at tt (conversion_typical) and at every corner (conversion). The
+       logic's Icarus test also checks 0 V, +0.3 V and -0.3 V against 512,
+       640 and 384.
+   * - R2
+     - With reset leaving sample high, or a boost charge path that waits for a
+       sample edge, the boost capacitors hold 0 V or vdd - Vth at the first
+       sampling instant, and the first code misses the sine by up to 200 LSB.
+     - high
+     - Reset enters the hold state of cycle 12 (sample low, R = 512). The
+       boost capacitor charges to vdd while sample is low, through a path that
+       needs no edge. adc counts from the first conversion after reset.
+     - adc at tt and at every corner, which ramp the supply, hold reset and
+       count from the first conversion. The logic's Icarus test checks the
+       reset state.
+   * - R3
+     - The decision bench starts from an operating point where the NOR latch
+       holds S = R = 0. In about half the samples q already holds the first
+       measured sign, never crosses 50 %, and no delay is printed.
+     - high
+     - A primer decision of the other sign sets the latch first, so both
+       measured decisions toggle q. Delays are read in a window after each
+       cmp_clk edge.
+     - decision at ss_cold, which prints a value for each of its 40 samples.
+   * - R4
+     - A model that takes its sine from simulated time loses coherence, since
+       half of the 5.2 MHz period rounds to 96.154 ns. Tone leakage then puts
+       28.5 mV into the 100 Hz band.
+     - high
+     - The model computes each input sample from the conversion index. A
+       known-answer test (ideal quantizer, noise off) must read a few uV.
+     - The model bench's known-answer test, which comes with the model
+       (pending).
+   * - R5
+     - At bin 13107 (19999.7 Hz) quantizer harmonics of order 19, 21, 39 and
+       up fold into the band, so a quieter comparator reads more in-band
+       noise, and the quiet slow corner fails first.
+     - high
+     - The noise row's tone is bin 13109 (20002.7 Hz), where no harmonic
+       below order 5000 folds within 50 Hz. The near-synchronous case is
+       printed as noise_sync_uv for the datasheet. The comparator stays near
+       0.7 mV and not below 0.5 mV, because it is the only dither.
+     - The model bench, with its check that rejects a folding bin (pending).
+       The comparator's noise is estimated now by comparator_noise.
+   * - R6
+     - DAC unit mismatch (0.41 % for a 1 um unit) makes a mid-scale step
+       error whose harmonics fall within 6 Hz of a bin-13107 tone. Ten of 20
+       draws read over 30 uV, and a model with nominal weights sees none.
+     - high
+     - The model draws unit mismatch from the kit's MIM coefficient under ten
+       fixed seeds and prints the worst. At bin 13109 the images fall outside
+       the band.
+     - The model bench, sndr and noise_sync_uv (pending).
+   * - R7
+     - The model had no nonlinearity, so the sndr row never checked the
+       70 dB distortion allowance. A third harmonic of 0.6 LSB passes
+       conversion and model_agreement but gives a real SNDR of 54.7 dB.
+     - medium
+     - A short track-and-hold bench of the sampling network fits 3rd and 5th
+       order terms, the model applies them, and hd3_db is printed.
+     - The model bench, hd3_db and sndr at every corner (pending).
+   * - R8
+     - The power bench's copy of the flow loaded only the slow and fast
+       libraries, so the logic's power read 0.64 or 1.17 times its value at
+       1.8 V and 27 C.
+     - medium
+     - The logic's power is reported with sky130_fd_sc_hd tt_025C_1v80 at the
+       192.3 ns clock and a conversion run's activity.
+     - power at tt, once the flow exists (pending). The analog part is
+       printed now as analog_power_uw.
+   * - R9
+     - The first-stage load capacitors left out fail the noise row only if
+       they are over 63 % of that node. At 50 % the fault reads 26.9 uV,
+       passes, and the fault check fails CI.
+     - medium
+     - Faults are chosen after sizing, from the computed sensitivity, so that
+       each misses its row by a clear margin.
+     - The faults check of signoff run, once the faults are planted
+       (pending).
+   * - R10
+     - The tracking estimate used 2.8 pF, but the array at ss_cold's high
+       capacitance is 3.54 pF, so the time constant is up to 7.4 ns.
+     - low
+     - Text corrected. Tracking still settles in 78 time constants.
+     - adc at ss_cold.
+
+The reviewers also found these parts sound: the 13-cycle sequence at
+400 kS/s, the glitch-free cmp_clk, the NOR latch on the double-tail's
+low-resting outputs, the constant 0.6 V common mode, top plates within 0 V to
+1.2 V during switching and on overrange, the DAC range, the MIM figures, the
+noise table, kT/C and hold droop, the bit-cycle and tracking budgets, the DAC
+energy, the flop count, and the CI critical path.
