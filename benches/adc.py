@@ -132,10 +132,22 @@ def run(folder, text):
 
 
 def measured(log, name):
+    """The one value that a meas line of this name printed in the log."""
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if len(found) != 1:
-        sys.exit(f"adc: the log has {len(found)} values of {name}, not one")
-    return float(found[0])
+        raise ValueError(f"the log has {len(found)} values of {name}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ValueError(f"{name} is {found[0]!r}, not a number") from None
+
+
+def supply_power(log, vdd, vref):
+    """(vdd, vref) power in uW from the sources' mean currents, which are negative while they deliver."""
+    powers = (-measured(log, "vdd_current") * vdd * 1e6, -measured(log, "vref_current") * vref * 1e6)
+    if min(powers) < 0:
+        raise ValueError(f"a supply absorbs power ({powers[0]:.4g} uW, {powers[1]:.4g} uW), so a source is reversed")
+    return powers
 
 
 def main():
@@ -146,8 +158,10 @@ def main():
     log = run(folder, deck(os.environ, arguments.power))
 
     if arguments.power:
-        vdd_power = -measured(log, "vdd_current") * float(os.environ["SIGNOFF_VDD"]) * 1e6
-        vref_power = -measured(log, "vref_current") * float(os.environ["SIGNOFF_VREF"]) * 1e6
+        try:
+            vdd_power, vref_power = supply_power(log, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
+        except ValueError as error:
+            sys.exit(f"adc: {error}")
         print(f"vdd_power_uw = {vdd_power:.4g}")
         print(f"vref_power_uw = {vref_power:.4g}")
         print(f"analog_power_uw = {vdd_power + vref_power:.4g}")

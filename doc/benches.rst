@@ -1,0 +1,75 @@
+Benches
+=======
+
+Every bench is run by signoff, which supplies the kit's models for the corner,
+the temperature, the mismatch seed and the netlists of the leaf blocks. Each
+ngspice run uses one thread, and no bench reads another bench's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Bench
+     - Kind
+     - What it does
+   * - adc
+     - command, every corner
+     - benches/adc.py writes a deck of the whole macro (xschem/kotrel_analog.sch
+       with every block as transistors) and the SAR RTL in d_cosim
+       (benches/sar_io.spice), ramps the supplies, holds reset for ten clock
+       cycles, and counts 20 conversions of a 20 kHz sine at -1 dBFS from the
+       first one after release. It prints code_error_lsb, the worst distance of
+       a code from the best-fit sine (three-parameter fit at the known
+       frequency, benches/sinefit.py).
+   * - power
+     - command, tt
+     - The same deck, which also averages the vdd and vref source currents over
+       the 20 conversions and prints vdd_power_uw, vref_power_uw and
+       analog_power_uw. The kit buffers that stand for the logic's output
+       cells run from a supply of their own, which is not counted.
+   * - decision
+     - deck, ss_cold, 40 samples
+     - benches/decision.sp finds each sample's offset by bisection, sets the
+       latch with a +5 mV primer, then decides 1 mV below and 1 mV above the
+       offset, and prints delay_ns from cmp_clk at 50 % to q at 50 % for
+       both. A wrong decision or a failed measure prints no value.
+   * - offset
+     - deck, tt, 40 samples
+     - benches/offset.sp bisects each sample's offset to 0.05 mV and prints
+       offset_mv. The row takes the sigma of the 40 samples.
+   * - sampler
+     - deck, design only
+     - benches/sampler.sp runs one side (switch, DAC array and drivers) and
+       prints the track error, the hold droop, bit 9's settling time and the
+       boost voltage at the first sampling edge. No row uses it.
+   * - comparator_noise
+     - deck, design only
+     - benches/comparator_noise.sp prints the comparator's input-referred
+       noise, an estimate from .noise at the mid-integration operating point
+       over the noise bandwidth 1/(2T). No row uses it yet. The model bench
+       will take the same estimate.
+
+The inputs are driven from ideal sines through 1 kOhm, the reference through
+10 Ohm, and the clock and reset as pulses with 1 ns edges through 50 Ohm. The
+comparator benches load each input with a 2.7 pF kit MIM, as the DAC does.
+
+Note that the adc deck carries a bench-only PWL source on a node of its own.
+Its corners put time points through every decision and sampling edge, because
+a coarse step across the start of regeneration gave wrong decisions (see the
+failure note adc-decision-timestep).
+
+Run times
+---------
+
+The adc bench is the longest run. The times below are ngspice's wall time from
+one run of ``signoff sim signoff/kotrel.toml adc --corner tt,ss_cold,ff_hot -j 3``
+on the schematic, with a power run alongside, so four ngspice runs shared the
+8 cores.
+
+=========  =============================  ===============
+Corner     ngspice wall time, one thread  code_error_lsb
+=========  =============================  ===============
+tt         528 s                          0.601
+ss_cold    534 s                          0.471
+ff_hot     528 s                          0.492
+=========  =============================  ===============

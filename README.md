@@ -30,7 +30,27 @@ for the logic. One conversion takes 13 cycles of a 5.2 MHz clock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and names
+the run that made it. The figures of the comparator noise are estimates from
+.noise, since ngspice has no periodic noise analysis.
+
+| Row (specification's limit) | Figure | Source and run | Status |
+|---|---|---|---|
+| conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.60 LSB | schematic, `signoff sim signoff/kotrel.toml adc --corner tt,ss_cold,ff_hot -j 3` | met |
+| conversion: the same at every corner | 0.60 LSB worst (tt), 0.47 LSB at ss_cold, 0.49 LSB at ff_hot | schematic, the same run | met |
+| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 3.41 ns worst of 80 decisions | schematic, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40` | met on the schematic, the extracted layout is pending |
+| comparator_offset: sigma of 40 samples at tt, 10 mV or less | 5.76 mV | schematic, `signoff sim signoff/kotrel.toml offset --corner tt --samples 40` | met |
+| noise: input-referred in 100 Hz around 20 kHz, model, 30 uV or less | not measured | the model bench is not written | pending |
+| sndr: 20 kHz at -1 dBFS, model, worst corner, 56 dB or more | not measured | the model bench is not written | pending |
+| power: analog on transistors plus routed logic at tt, 80 uW or less | 4.4 uW analog (vdd 2.07 uW, vref 2.33 uW), logic not yet reported | schematic, `signoff sim signoff/kotrel.toml power --corner tt` | pending, the flow is not run |
+| model_agreement: model codes within 1 LSB of transistor codes | not measured | the model is not written | pending |
+| logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack | not measured | the model bench and the flow are not written | pending |
+
+The comparator's noise estimate (benches/comparator_noise.sp, `signoff sim
+signoff/kotrel.toml comparator_noise --corner C` at each corner) reads
+0.537 mV at ss_cold, 0.567 mV at tt and 0.636 mV at ff_hot, inside the 0.5 mV
+to 0.7 mV window of the noise budget (doc/noise_budget.rst). No row judges it
+directly; the model's noise row will.
 
 ## Pins
 
