@@ -63,13 +63,13 @@ Run times
 
 The adc bench is the longest run. The times below are ngspice's wall time from
 one run of ``signoff sim signoff/kotrel.toml adc --corner tt,ss_cold,ff_hot -j 3``
-on the schematic, with a power run alongside, so four ngspice runs shared the
+on the schematic, with a power run and a 40-sample offset run alongside on the
 8 cores.
 
 =========  =============================  ===============
 Corner     ngspice wall time, one thread  code_error_lsb
 =========  =============================  ===============
-tt         528 s                          0.601
-ss_cold    534 s                          0.471
-ff_hot     528 s                          0.492
+tt         480 s                          0.599
+ss_cold    496 s                          0.468
+ff_hot     468 s                          0.492
 =========  =============================  ===============

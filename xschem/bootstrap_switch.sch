@@ -241,3 +241,29 @@ C {devices/lab_pin.sym} 1780 -560 0 0 {name=l48 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1820 -530 0 0 {name=l49 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1820 -560 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {840 Ohm at 1.2 V in at ss_cold, kept narrow for charge injection} 1860 -580 0 0 0.25 0.25 {}
+C {devices/capa.sym} 0 100 0 0 {name=Cw1
+m=1
+value=2f}
+C {devices/lab_pin.sym} 0 70 0 0 {name=lw1 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 0 130 0 0 {name=lw101 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 150 100 0 0 {name=Cw2
+m=1
+value=1f}
+C {devices/lab_pin.sym} 150 70 0 0 {name=lw2 sig_type=std_logic lab=boost_top}
+C {devices/lab_pin.sym} 150 130 0 0 {name=lw102 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 300 100 0 0 {name=Cw3
+m=1
+value=1f}
+C {devices/lab_pin.sym} 300 70 0 0 {name=lw3 sig_type=std_logic lab=boost_bot}
+C {devices/lab_pin.sym} 300 130 0 0 {name=lw103 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 450 100 0 0 {name=Cw4
+m=1
+value=0.5f}
+C {devices/lab_pin.sym} 450 70 0 0 {name=lw4 sig_type=std_logic lab=gate_ctl}
+C {devices/lab_pin.sym} 450 130 0 0 {name=lw104 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 100 0 0 {name=Cw5
+m=1
+value=1f}
+C {devices/lab_pin.sym} 600 70 0 0 {name=lw5 sig_type=std_logic lab=sample_b}
+C {devices/lab_pin.sym} 600 130 0 0 {name=lw105 sig_type=std_logic lab=vss}
+T {Cw1 to Cw5 are estimated wire loads, to drop once the block is drawn.} 0 170 0 0 0.25 0.25 {}

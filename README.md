@@ -38,11 +38,11 @@ the run that made it. The figures of the comparator noise are estimates from
 |---|---|---|---|
 | conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.60 LSB | schematic, `signoff sim signoff/kotrel.toml adc --corner tt,ss_cold,ff_hot -j 3` | met |
 | conversion: the same at every corner | 0.60 LSB worst (tt), 0.47 LSB at ss_cold, 0.49 LSB at ff_hot | schematic, the same run | met |
-| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 3.41 ns worst of 80 decisions | schematic, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40` | met on the schematic, the extracted layout is pending |
+| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 3.55 ns worst of 80 decisions | schematic, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40` | met on the schematic, the extracted layout is pending |
 | comparator_offset: sigma of 40 samples at tt, 10 mV or less | 5.76 mV | schematic, `signoff sim signoff/kotrel.toml offset --corner tt --samples 40` | met |
 | noise: input-referred in 100 Hz around 20 kHz, model, 30 uV or less | not measured | the model bench is not written | pending |
 | sndr: 20 kHz at -1 dBFS, model, worst corner, 56 dB or more | not measured | the model bench is not written | pending |
-| power: analog on transistors plus routed logic at tt, 80 uW or less | 4.4 uW analog (vdd 2.07 uW, vref 2.33 uW), logic not yet reported | schematic, `signoff sim signoff/kotrel.toml power --corner tt` | pending, the flow is not run |
+| power: analog on transistors plus routed logic at tt, 80 uW or less | 4.47 uW analog (vdd 2.14 uW, vref 2.33 uW), logic not yet reported | schematic, `signoff sim signoff/kotrel.toml power --corner tt` | pending, the flow is not run |
 | model_agreement: model codes within 1 LSB of transistor codes | not measured | the model is not written | pending |
 | logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack | not measured | the model bench and the flow are not written | pending |
 

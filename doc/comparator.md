@@ -23,16 +23,19 @@ benches/comparator_noise.sp runs one transient decision at +1 mV to get T, from 
 
 ## Results (schematic)
 
+The noise rows come from `signoff sim signoff/kotrel.toml comparator_noise --corner C`, the offset and power rows from `signoff sim signoff/kotrel.toml offset --corner tt --samples 40`, and the delay from `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40`.
+
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
 | Noise, mV rms (.noise estimate) | 0.537 | 0.567 | 0.636 |
 | Integration time T, ns | 2.83 | 2.12 | 1.69 |
 | Tail drop at mid-integration, mV | 32 | 43 | 60 |
 | Offset sigma, 40 samples, mV | | 5.76 | |
-| Worst decision delay, 40 samples, ns | 3.41 | | |
+| Worst decision delay, 40 samples, ns | 3.55 | | |
 | Comparator power at 4 MHz decisions, uW | | 2.2 to 2.5 | |
+| Latch power, one toggle in the measured cycle, uW | | 0.14 to 0.16 | |
 
-The delay runs from cmp_clk at 50 % to q at 50 %, 1 mV beyond each sample's own offset in both signs. Kickback on the 2.7 pF inputs is 0.36 mV common mode and 24 uV differential during a decision at ss_cold, far below the 1 mV that the decision bench resolves.
+The delay runs from cmp_clk at 50 % to q at 50 %, 1 mV beyond each sample's own offset in both signs. Kickback on the 2.7 pF inputs, read from a scratch copy of the decision deck at ss_cold (sample 5), is 0.36 mV common mode and 24 uV differential during a decision, far below the 1 mV that the decision bench resolves.
 
 ## SR latch
 
