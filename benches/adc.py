@@ -2,7 +2,6 @@
 """Whole Kotrel ADC on transistors with the SAR RTL in d_cosim: 20 conversions of a 20 kHz sine at -1 dBFS."""
 
 import argparse
-import math
 import os
 import pathlib
 import re
