@@ -56,21 +56,23 @@ check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Block benches at the crossings of the ranges, outside CI. Every bench runs to the end and
-# doc/crossings.rst is rewritten even when one fails, so make exits 1 only after the table.
+# Block benches at the crossings of the ranges, outside CI. A failed bench does not stop the
+# others. The table writer fails on any run that left no log, and after writing the page
+# on any miss.
 CROSSINGS = $(shell python3 -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 CROSSING_BENCHES := sampler track_hold comparator_noise decision offset
+CROSSING_JOBS := 3
 
 crossings: build
 	@mkdir -p $(BUILD)/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-		command="signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 --out $(BUILD)/crossings/$$bench"; \
-		echo "$$command"; echo "$$command" > $(BUILD)/crossings/$$bench.log; \
+		command="signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out $(BUILD)/crossings/$$bench"; \
+		rm -rf $(BUILD)/crossings/$$bench; echo "$$command"; echo "$$command" > $(BUILD)/crossings/$$bench.log; \
 		$$command >> $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 		tail -n +2 $(BUILD)/crossings/$$bench.log; \
 	done; \
 	python3 benches/crossing_table.py benches/crossings.toml $(addprefix $(BUILD)/crossings/,$(CROSSING_BENCHES)) \
-		> $(BUILD)/crossings/crossings.rst && cp $(BUILD)/crossings/crossings.rst doc/crossings.rst || status=1; \
+		--output doc/crossings.rst || status=1; \
 	exit $$status
 
 # Whole ADC at tt with three fixed-seed mismatch samples, outside CI (about 20 minutes on 3 cores)

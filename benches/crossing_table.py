@@ -224,12 +224,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("config", type=pathlib.Path, help="the crossings configuration")
     parser.add_argument("folders", type=pathlib.Path, nargs="+", help="one --out folder of signoff sim a bench")
+    parser.add_argument("--output", type=pathlib.Path, required=True, help="the page to write")
     arguments = parser.parse_args()
     try:
-        text, _ = document(arguments.config, arguments.folders)
+        text, misses = document(arguments.config, arguments.folders)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"crossing_table: {error}")
-    sys.stdout.write(text)
+    arguments.output.write_text(text)
+
+    # A miss still writes the page, and then fails make
+    if misses:
+        sys.exit(f"crossing_table: {len(misses)} misses, listed in {arguments.output}")
 
 
 if __name__ == "__main__":

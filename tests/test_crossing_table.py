@@ -129,10 +129,31 @@ def test_unequal_passives_fail(case):
         crossing_table.document(pathlib.Path("crossings.toml"), FOLDERS)
 
 
-def test_command_exits_with_an_error(case, monkeypatch, capsys):
+def test_command_exits_with_an_error(case, monkeypatch):
     (case / "decision/spec/decision/hot_low/run.log").unlink()
-    monkeypatch.setattr(sys, "argv", ["crossing_table.py", "crossings.toml", "sampler", "decision"])
+    monkeypatch.setattr(sys, "argv", ["crossing_table.py", "crossings.toml", "sampler", "decision",
+                                      "--output", "page.rst"])
     with pytest.raises(SystemExit) as stop:
         crossing_table.main()
     assert "run.log is missing" in str(stop.value)
-    assert capsys.readouterr().out == ""
+    assert not (case / "page.rst").exists()
+
+
+def test_command_writes_the_page_and_fails_on_a_miss(case, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["crossing_table.py", "crossings.toml", "sampler", "decision",
+                                      "--output", "page.rst"])
+    with pytest.raises(SystemExit) as stop:
+        crossing_table.main()
+    assert "6 misses" in str(stop.value)
+    assert (case / "page.rst").read_text() == (CASES / "expected.rst").read_text()
+
+
+def test_command_passes_with_no_miss(case, monkeypatch):
+    decision = case / "decision/spec/decision"
+    (decision / "hot_low/run.log").write_text("offset_mv = 0.1\ndelay_ns = 3\ndelay_ns = 4\n")
+    (decision / "cold_skew/run.log").write_text("offset_mv = -0.1\ndelay_ns = 5\ndelay_ns = 2\n")
+    monkeypatch.setattr(sys, "argv", ["crossing_table.py", "crossings.toml", "decision", "--output", "page.rst"])
+    crossing_table.main()
+    text = (case / "page.rst").read_text()
+    assert "Every tabled figure meets its target at every crossing." in text
+    assert "     - 4\n     - 5\n" in text
