@@ -58,6 +58,23 @@ Its corners put time points through every decision and sampling edge, because
 a coarse step across the start of regeneration gave wrong decisions (see the
 failure note adc-decision-timestep).
 
+Design runs outside CI
+----------------------
+
+Two make targets run benches at corners and samples that no row of the
+specification asks for. Their configurations sit in benches/, which CI never
+runs, and each includes signoff/kotrel.toml.
+
+``make crossings`` runs sampler, track_hold, comparator_noise, decision and
+offset once at each crossing of the ranges in benches/crossings.toml, with no
+mismatch and one folder a bench under build/crossings/, and rewrites
+doc/crossings.rst from those runs through benches/crossing_table.py.
+
+``make mismatch`` runs the adc bench at tt with three fixed-seed mismatch
+samples (seeds 1, 2 and 3) from a design-only row in benches/mismatch.toml,
+beside one run with no mismatch, and doc/mismatch.rst keeps their
+code_error_lsb.
+
 Run times
 ---------
 
