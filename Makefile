@@ -75,10 +75,11 @@ crossings: build
 		--output doc/crossings.rst || status=1; \
 	exit $$status
 
-# Whole ADC at tt with three fixed-seed mismatch samples, outside CI (about 20 minutes on 3 cores)
+# Whole ADC at tt with three fixed-seed mismatch samples, outside CI (about 20 minutes on 3 cores).
+# signoff sim exits 1 while model_agreement, a row of the same bench, has no model to read.
 mismatch: build
-	signoff sim benches/mismatch.toml adc --corner tt -j 3 --out $(BUILD)/mismatch
-	@cat $(BUILD)/mismatch/spec/table.md
+	@status=0; signoff sim benches/mismatch.toml adc --corner tt -j 3 --out $(BUILD)/mismatch || status=1; \
+	cat $(BUILD)/mismatch/spec/table.md; exit $$status
 
 clean:
 	rm -rf $(BUILD)
