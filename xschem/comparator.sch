@@ -415,32 +415,3 @@ C {devices/lab_pin.sym} 1880 -300 0 0 {name=l86 sig_type=std_logic lab=latch_nb}
 C {devices/lab_pin.sym} 1920 -270 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -300 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {Buffers give both latch nodes the same load, whatever state the SR latch holds.} 1650 -1000 0 0 0.25 0.25 {}
-C {devices/capa.sym} 300 -100 0 0 {name=Cw1
-m=1
-value=0.5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 -130 0 0 {name=l89 sig_type=std_logic lab=first_p}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 450 -100 0 0 {name=Cw2
-m=1
-value=0.5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 450 -130 0 0 {name=l91 sig_type=std_logic lab=first_n}
-C {devices/lab_pin.sym} 450 -70 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1000 -100 0 0 {name=Cw3
-m=1
-value=0.5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 -130 0 0 {name=l93 sig_type=std_logic lab=latch_p}
-C {devices/lab_pin.sym} 1000 -70 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1150 -100 0 0 {name=Cw4
-m=1
-value=0.5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1150 -130 0 0 {name=l95 sig_type=std_logic lab=latch_n}
-C {devices/lab_pin.sym} 1150 -70 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {Cw1 to Cw4 are estimated wire loads, to drop once the block is drawn. The first-stage ones count in the noise.} 300 -30 0 0 0.25 0.25 {}

@@ -156,24 +156,3 @@ C {devices/lab_pin.sym} 920 -330 0 1 {name=l29 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l30 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 500 0 0 {name=Cw1
-m=1
-value=5f}
-C {devices/lab_pin.sym} 0 470 0 0 {name=lw1 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 0 530 0 0 {name=lw101 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 150 500 0 0 {name=Cw2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 150 470 0 0 {name=lw2 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 150 530 0 0 {name=lw102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 500 0 0 {name=Cw3
-m=1
-value=0.5f}
-C {devices/lab_pin.sym} 300 470 0 0 {name=lw3 sig_type=std_logic lab=node_a}
-C {devices/lab_pin.sym} 300 530 0 0 {name=lw103 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 450 500 0 0 {name=Cw4
-m=1
-value=0.5f}
-C {devices/lab_pin.sym} 450 470 0 0 {name=lw4 sig_type=std_logic lab=node_b}
-C {devices/lab_pin.sym} 450 530 0 0 {name=lw104 sig_type=std_logic lab=vss}
-T {Cw1 to Cw4 are estimated wire loads, to drop once the block is drawn. q runs to the logic's input cell.} 0 570 0 0 0.25 0.25 {}

@@ -1,0 +1,422 @@
+# Kotrel comparator and SR latch, drawn from the kit's device generators.
+# Run by make layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+#
+# Each device is generated once with nf 1 and no guard ring, and placed by its centre. Gates
+# connect on metal1 (pads, links between a p and an n device of one column, short jogs), drains
+# and sources on metal2 stubs, and signal tracks run on metal3. The n-side half of every stage
+# is the mirror image of the p-side half, drawn by the same procedure with x negated.
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+
+# Geometry helpers (um)
+
+proc r {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+    box [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
+    paint $layer
+}
+
+# via1 with metal1 and metal2 stretched along x or y, as via.5a and met2.5 need
+proc via1 {x y {along y}} {
+    r m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$along eq "y"} {
+        r metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        r metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        r metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        r metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+}
+
+proc via2 {x y} {
+    r m3contact [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    r metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    r metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc m1v {x y1 y2 {w 0.23}} { r metal1 [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+proc m1h {y x1 x2 {w 0.23}} { r metal1 [expr {min($x1, $x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1, $x2) + $w/2}] [expr {$y + $w/2}] }
+proc m2v {x y1 y2} { r metal2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2 }
+proc m2h {y x1 x2} { r metal2 [expr {min($x1, $x2) - 0.07}] [expr {$y - 0.07}] [expr {max($x1, $x2) + 0.07}] [expr {$y + 0.07}] }
+proc m3h {y x1 x2} { r metal3 [expr {min($x1, $x2) - 0.165}] [expr {$y - 0.165}] [expr {max($x1, $x2) + 0.165}] [expr {$y + 0.165}] }
+
+proc tag {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
+
+# Devices: generated once each, placed by centre. flip puts the gate pad below the diffusion.
+
+set ::devices {}
+proc device {type w l x y {flip 0}} {
+    set key "$type/$w/$l"
+    if {![dict exists $::devices $key]} {
+        set top [cellname list self]
+        load kotrel_device_scratch
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type D[dict size $::devices] w $w l $l nf 1 guard 0 topc 1 botc 0
+        select cell D[dict size $::devices]
+        dict set ::devices $key [instance list celldef]
+        load $top
+    }
+    # The generated cell's origin is the middle of its poly, not of its diffusion, since only
+    # one end has a gate contact. Place it once, read where the bare end lands (poly on an n
+    # device, n well on a p device), and move it.
+    select clear
+    box 0 0 0 0
+    set orient [expr {$flip ? "v" : "0"}]
+    set def [dict get $::devices $key]
+    getcell $def $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    set bounds [box values]
+    set bare [expr {[string match p* $type] ? 0.31 : 0.13}]
+    if {$flip} {
+        set centre [expr {[lindex $bounds 3]*0.005 - $bare - $w/2.0}]
+    } else {
+        set centre [expr {[lindex $bounds 1]*0.005 + $bare + $w/2.0}]
+    }
+    delete
+    getcell $def $orient child 0 0 parent [format %.3fum $x] [format %.3fum [expr {2*$y - $centre}]]
+    select clear
+}
+
+# Terminal geometry of an nf 1 device centred at x: source/drain strips at x +- sd, gate pad
+# centre pad_y above (or below) the centre.
+proc sd {l} { return [expr {$l/2.0 + 0.145}] }
+proc pad_y {type w} { return [expr {$w/2.0 + ([string match p* $type] ? 0.205 : 0.16) + 0.115}] }
+
+# Substrate and well taps: a diffusion strip with licon and mcon along it, under a metal1 rail
+proc tap {kind x1 x2 yc} {
+    if {$kind eq "p"} { set diff psubstratepdiff; set cont psubstratepcontact } else { set diff nsubstratendiff; set cont nsubstratencontact }
+    r $diff $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+    r $cont [expr {$x1 + 0.15}] [expr {$yc - 0.085}] [expr {$x2 - 0.15}] [expr {$yc + 0.085}]
+    r locali $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+    r viali [expr {$x1 + 0.15}] [expr {$yc - 0.085}] [expr {$x2 - 0.15}] [expr {$yc + 0.085}]
+    r metal1 $x1 [expr {$yc - 0.25}] $x2 [expr {$yc + 0.25}]
+}
+
+# Comparator
+
+load comparator
+
+# rows and tracks (y, um)
+set rail0 -1.65
+set row_a 0.0
+set shield {1.5 2.9 4.3}
+set t_first_p 2.2
+set t_first_n 3.6
+set t_tail1 5.0
+set t_inp 5.7
+set t_inn 6.4
+set rail1 7.4
+set row_b 8.6
+set u_latch(p) 10.1
+set u_latch(n) 10.8
+set u_tail2 11.5
+set u_clk 12.2
+set u_clk_b 12.9
+set row_c 14.5
+set rail2 16.05
+set left -13.2
+set right 11.2
+set stub_top [expr {$t_first_n + 0.185}]
+
+# Input pair, common centroid A B B A with a dummy at each end, and the tail MT on the axis.
+# The pair is lvt, 1/0.9 um a finger, so two fingers make each 2/0.9 um device.
+set pad_a [expr {$row_a + [pad_y n 1]}]
+foreach s {-1 1} {
+    # dummies: gate, source and drain on vss
+    set x [expr {$s*6.0}]
+    device nfet_01v8_lvt 1 0.9 $x $row_a
+    m1v [expr {$x - 0.595}] $rail0 [expr {$row_a + 0.5}]
+    m1v [expr {$x + 0.595}] $rail0 [expr {$row_a + 0.5}]
+    m1h $pad_a $x [expr {$x + $s*1.095}]
+    m1v [expr {$x + $s*0.98}] $rail0 [expr {$pad_a + 0.115}]
+
+    # A fingers (M1): drain outer to first_p, source inner to tail1, gate to inp
+    set x [expr {$s*4.0}]
+    device nfet_01v8_lvt 1 0.9 $x $row_a
+    set xd [expr {$x + $s*0.595}]
+    via1 $xd [expr {$row_a + 0.34}]
+    m2v $xd [expr {$row_a + 0.34}] $stub_top
+    via2 $xd $t_first_p
+    set xs [expr {$x - $s*0.595}]
+    via1 $xs [expr {$row_a + 0.34}]
+    m2v $xs [expr {$row_a + 0.34}] $t_tail1
+    via2 $xs $t_tail1
+    via1 $x $pad_a x
+    m2v $x $pad_a $t_inp
+    via2 $x $t_inp
+
+    # B fingers (M2): drain outer to first_n, source inner to tail1, gate to inn
+    set x [expr {$s*1.9}]
+    device nfet_01v8_lvt 1 0.9 $x $row_a
+    set xd [expr {$x + $s*0.595}]
+    via1 $xd [expr {$row_a + 0.34}]
+    m2v $xd [expr {$row_a + 0.34}] $stub_top
+    via2 $xd $t_first_n
+    set xs [expr {$x - $s*0.595}]
+    via1 $xs [expr {$row_a + 0.34}]
+    m2v $xs [expr {$row_a + 0.34}] $t_tail1
+    via2 $xs $t_tail1
+    via1 $x $pad_a x
+    m2v $x $pad_a $t_inn
+    via2 $x $t_inn
+}
+
+# MT: drain (left) to tail1, source (right) to vss, gate to the clk riser on the axis
+device nfet_01v8 0.42 0.8 0 $row_a
+set pad_t [expr {$row_a + [pad_y n 0.42]}]
+via1 -0.545 [expr {$row_a + 0.05}]
+m2v -0.545 [expr {$row_a + 0.05}] $t_tail1
+via2 -0.545 $t_tail1
+m1v 0.545 $rail0 [expr {$row_a + 0.21}]
+via1 0 $pad_t x
+m2v 0 $pad_t $u_clk
+via2 0 $u_clk
+
+# first_p and first_n: equal tracks, each between vss shields, with equal stubs and risers
+m3h $t_first_p -4.595 4.595
+m3h $t_first_n -4.595 4.595
+m3h $t_tail1 -3.405 3.405
+m3h $t_inp -4.0 4.0
+m3h $t_inn -1.9 1.9
+foreach y $shield { m3h $y -7.4 7.4 }
+foreach s {-1 1} {
+    set x [expr {$s*7.4}]
+    via1 $x $rail0
+    via1 $x $rail1
+    m2v $x $rail0 $rail1
+    foreach y $shield { via2 $x $y }
+}
+via2 -3.0 $t_first_p
+via2 3.0 $t_first_n
+tap p -7.6 7.6 $rail0
+tap p $left $right $rail1
+
+# Second stage, buffers and precharge, one half per side: s = -1 is the p side
+proc half {s side other} {
+    global row_b row_c rail1 rail2 u_latch u_tail2 u_clk u_clk_b t_first_p
+    set pb [expr {$row_b + [pad_y n 0.42]}]
+    set pc [expr {$row_c - [pad_y p 1]}]
+
+    # k1: ML and MN, cross-coupled, gates on latch_other, drains on latch_side
+    set x [expr {$s*1.0}]
+    device nfet_01v8 0.42 0.15 $x $row_b
+    device pfet_01v8 1 0.15 $x $row_c 1
+    m1v $x $pb $pc 0.29
+    set xd [expr {$x - $s*0.22}]
+    via1 $xd [expr {$row_b + 0.05}]
+    via1 $xd [expr {$row_c - 0.34}]
+    m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.34}]
+    via2 $xd $u_latch($side)
+    m1v [expr {$x + $s*0.22}] $rail1 [expr {$row_b - 0.21}]
+    set xs [expr {$x + $s*0.22}]
+    via1 $xs [expr {$row_c - 0.34}]
+    m2v $xs $u_tail2 [expr {$row_c - 0.34}]
+    via2 $xs $u_tail2
+    set xj [expr {$x + $s*0.65}]
+    m1h $u_latch($other) $x $xj
+    via1 $xj $u_latch($other) x
+    via2 $xj $u_latch($other)
+
+    # k2: MR (first stage to latch) and MP (precharge of the first-stage node)
+    set x [expr {$s*4.2}]
+    device nfet_01v8 0.84 0.3 $x $row_b
+    set pr [expr {$row_b + [pad_y n 0.84]}]
+    set xr [expr {$s*3.0}]
+    m1h $pr $x $xr
+    via1 $xr $pr x
+    m2v $xr $t_first_p $u_tail2
+    set xd [expr {$x + $s*0.295}]
+    via1 $xd [expr {$row_b + 0.26}]
+    m2v $xd [expr {$row_b + 0.26}] $u_latch($side)
+    via2 $xd $u_latch($side)
+    m1v [expr {$x - $s*0.295}] $rail1 [expr {$row_b - 0.42}]
+
+    device pfet_01v8 0.42 0.15 $x $row_c 1
+    set pp [expr {$row_c - [pad_y p 0.42]}]
+    set xd [expr {$x - $s*0.22}]
+    via1 $xd [expr {$row_c - 0.05}]
+    m2v $xd $u_tail2 [expr {$row_c - 0.05}]
+    m2h $u_tail2 $xr $xd
+    m1v [expr {$x + $s*0.22}] [expr {$row_c + 0.21}] $rail2
+    set xj [expr {$x + $s*0.65}]
+    m1h $pp $x $xj
+    via1 $xj $pp x
+    m2v $xj $u_clk $pp
+    via2 $xj $u_clk
+
+    # k3: one half of MT2, the second-stage tail
+    set x [expr {$s*6.4}]
+    device pfet_01v8 1 0.15 $x $row_c 1
+    set xd [expr {$x - $s*0.22}]
+    via1 $xd [expr {$row_c - 0.34}]
+    m2v $xd $u_tail2 [expr {$row_c - 0.34}]
+    via2 $xd $u_tail2
+    m1v [expr {$x + $s*0.22}] [expr {$row_c + 0.5}] $rail2
+    set xj [expr {$x + $s*0.65}]
+    m1h $pc $x $xj
+    via1 $xj $pc x
+    m2v $xj $u_clk_b $pc
+    via2 $xj $u_clk_b
+
+    # k4: first buffer inverter, latch_side to latch_side_b
+    set x [expr {$s*8.4}]
+    device nfet_01v8 0.42 0.15 $x $row_b
+    device pfet_01v8 0.42 0.15 $x $row_c 1
+    set pp [expr {$row_c - [pad_y p 0.42]}]
+    m1v $x $pb $pp 0.29
+    set xd [expr {$x + $s*0.22}]
+    via1 $xd [expr {$row_b + 0.05}]
+    via1 $xd [expr {$row_c - 0.05}]
+    m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.05}]
+    m1v [expr {$x - $s*0.22}] $rail1 [expr {$row_b - 0.21}]
+    m1v [expr {$x - $s*0.22}] [expr {$row_c + 0.21}] $rail2
+    set xj [expr {$x - $s*0.65}]
+    m1h $u_latch($side) $x $xj
+    via1 $xj $u_latch($side) x
+    via2 $xj $u_latch($side)
+    set xb $xd
+
+    # k5: output inverter, latch_side_b to out_side
+    set x [expr {$s*10.4}]
+    device nfet_01v8 0.42 0.15 $x $row_b
+    device pfet_01v8 0.84 0.15 $x $row_c 1
+    set pp [expr {$row_c - [pad_y p 0.84]}]
+    m1v $x $pb $pp 0.29
+    set xd [expr {$x + $s*0.22}]
+    via1 $xd [expr {$row_b + 0.05}]
+    via1 $xd [expr {$row_c - 0.26}]
+    m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.26}]
+    m1v [expr {$x - $s*0.22}] $rail1 [expr {$row_b - 0.21}]
+    m1v [expr {$x - $s*0.22}] [expr {$row_c + 0.42}] $rail2
+    set xj [expr {$x - $s*0.65}]
+    m1h $u_tail2 $x $xj
+    via1 $xj $u_tail2 x
+    m2h $u_tail2 $xb $xj
+
+    tag latch_${side}b metal2 $xb $u_tail2
+    tag out$side metal2 $xd $u_clk
+}
+half -1 p n
+half 1 n p
+
+# clock inverter MI1/MI2 at the left end
+set x -12.4
+device nfet_01v8 0.5 0.15 $x $row_b
+device pfet_01v8 1 0.15 $x $row_c 1
+m1v $x [expr {$row_b + [pad_y n 0.5]}] [expr {$row_c - [pad_y p 1]}] 0.29
+set xd [expr {$x + 0.22}]
+via1 $xd [expr {$row_b + 0.09}]
+via1 $xd [expr {$row_c - 0.34}]
+m2v $xd [expr {$row_b + 0.09}] [expr {$row_c - 0.34}]
+via2 $xd $u_clk_b
+m1v [expr {$x - 0.22}] $rail1 [expr {$row_b - 0.25}]
+m1v [expr {$x - 0.22}] [expr {$row_c + 0.5}] $rail2
+m1h $u_clk $x -11.75
+via1 -11.75 $u_clk x
+via2 -11.75 $u_clk
+
+# channel tracks of the second stage
+m3h $u_latch(p) -7.75 1.65
+m3h $u_latch(n) -1.65 7.75
+m3h $u_tail2 -6.18 6.18
+m3h $u_clk -11.75 4.85
+m3h $u_clk_b -12.18 7.05
+
+# n well over the p row, with its tap under the vdd rail
+r nwell [expr {$left - 0.2}] 13.3 [expr {$right + 0.2}] 16.6
+tap n $left $right $rail2
+
+# labels: ports, then the inner nets that benches probe
+tag inp metal3 0 $t_inp
+tag inn metal3 0 $t_inn
+tag clk metal3 -2.0 $u_clk
+tag vdd metal1 0 $rail2
+tag vss metal1 0 $rail0
+tag first_p metal3 0 $t_first_p
+tag first_n metal3 0 $t_first_n
+tag tail1 metal3 0 $t_tail1
+tag latch_p metal3 -3.5 $u_latch(p)
+tag latch_n metal3 3.5 $u_latch(n)
+tag tail2 metal3 0 $u_tail2
+tag clk_b metal3 -9.0 $u_clk_b
+
+select top cell
+
+# SR latch: two cross-coupled NOR gates, the s half mirrored into the r half
+
+load sr_latch
+
+set rail_b -1.0
+set row_b 0.0
+set u_out(q) 1.3
+set u_out(qb) 2.0
+set row_c 3.8
+set rail_c 5.35
+
+proc nor_half {s input out feedback} {
+    global row_b row_c rail_b rail_c u_out
+    set pb [expr {$row_b + [pad_y n 0.42]}]
+    set pc [expr {$row_c - [pad_y p 1]}]
+
+    # inner column: input gate, series p device from the node, n device to vss
+    set x [expr {$s*0.8}]
+    device nfet_01v8 0.42 0.15 $x $row_b
+    device pfet_01v8 1 0.15 $x $row_c 1
+    m1v $x $pb $pc 0.29
+    set xd [expr {$x - $s*0.22}]
+    via1 $xd [expr {$row_b + 0.05}]
+    via1 $xd [expr {$row_c - 0.34}]
+    m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.34}]
+    via2 $xd $u_out($out)
+    m1v [expr {$x + $s*0.22}] $rail_b [expr {$row_b - 0.21}]
+    tag $input metal1 $x [expr {($u_out(q) + $u_out(qb))/2}]
+    set xo [expr {$x + $s*0.22}]
+
+    # outer column: feedback gate, p device from vdd, n device to vss
+    set x [expr {$s*2.4}]
+    device nfet_01v8 0.42 0.15 $x $row_b
+    device pfet_01v8 1 0.15 $x $row_c 1
+    m1v $x $pb $pc 0.29
+    set xd [expr {$x - $s*0.22}]
+    via1 $xd [expr {$row_b + 0.05}]
+    m2h [expr {$row_b + 0.05}] $xd [expr {$s*0.58}]
+    m1h $row_c $xd $xo
+    m1v [expr {$x + $s*0.22}] $rail_b [expr {$row_b - 0.21}]
+    m1v [expr {$x + $s*0.22}] [expr {$row_c + 0.5}] $rail_c
+    set xj [expr {$x + $s*0.65}]
+    m1h $u_out($feedback) $x $xj
+    via1 $xj $u_out($feedback) x
+    via2 $xj $u_out($feedback)
+}
+nor_half -1 s qb q
+nor_half 1 r q qb
+
+m3h $u_out(q) -3.05 0.58
+m3h $u_out(qb) -0.58 3.05
+tap p -3.4 3.4 $rail_b
+r nwell -3.6 2.6 3.6 5.9
+tap n -3.4 3.4 $rail_c
+
+tag q metal3 -1.5 $u_out(q)
+tag qb metal3 1.5 $u_out(qb)
+tag vdd metal1 0 $rail_c
+tag vss metal1 0 $rail_b
+
+select top cell
+
+# Write both cells and check them against Magic's full rules
+foreach cell {comparator sr_latch} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "drc $cell: [drc list count total]"
+    puts [drc listall why]
+    gds write $out/$cell.gds
+}
+quit -noprompt
