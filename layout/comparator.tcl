@@ -103,21 +103,24 @@ load comparator
 # rows and tracks (y, um)
 set rail0 -1.65
 set row_a 0.0
-set shield {1.5 2.9 4.3}
 set t_first_p 2.2
+set t_tail1 2.9
 set t_first_n 3.6
-set t_tail1 5.0
-set t_inp 5.7
-set t_inn 6.4
-set rail1 7.4
-set row_b 8.6
+set t_inp 5.0
+set t_inn 5.7
+set rail1 6.7
+set row_b 7.9
 set u_latch(p) 10.1
-set u_latch(n) 10.8
-set u_tail2 11.5
-set u_clk 12.2
-set u_clk_b 12.9
-set row_c 14.5
-set rail2 16.05
+set u_tail2 10.8
+set u_latch(n) 11.5
+set u_clk 12.9
+set u_clk_b 13.6
+set row_c 15.2
+set rail2 16.75
+
+# vss shields: first_p and first_n, and latch_p and latch_n, each see one shield and the common
+# tail track beside them
+set shields {1.5 4.3 9.4 12.2}
 set left -13.2
 set right 11.2
 set stub_top [expr {$t_first_n + 0.185}]
@@ -134,35 +137,22 @@ foreach s {-1 1} {
     m1h $pad_a $x [expr {$x + $s*1.095}]
     m1v [expr {$x + $s*0.98}] $rail0 [expr {$pad_a + 0.115}]
 
-    # A fingers (M1): drain outer to first_p, source inner to tail1, gate to inp
-    set x [expr {$s*4.0}]
-    device nfet_01v8_lvt 1 0.9 $x $row_a
-    set xd [expr {$x + $s*0.595}]
-    via1 $xd [expr {$row_a + 0.34}]
-    m2v $xd [expr {$row_a + 0.34}] $stub_top
-    via2 $xd $t_first_p
-    set xs [expr {$x - $s*0.595}]
-    via1 $xs [expr {$row_a + 0.34}]
-    m2v $xs [expr {$row_a + 0.34}] $t_tail1
-    via2 $xs $t_tail1
-    via1 $x $pad_a x
-    m2v $x $pad_a $t_inp
-    via2 $x $t_inp
-
-    # B fingers (M2): drain outer to first_n, source inner to tail1, gate to inn
-    set x [expr {$s*1.9}]
-    device nfet_01v8_lvt 1 0.9 $x $row_a
-    set xd [expr {$x + $s*0.595}]
-    via1 $xd [expr {$row_a + 0.34}]
-    m2v $xd [expr {$row_a + 0.34}] $stub_top
-    via2 $xd $t_first_n
-    set xs [expr {$x - $s*0.595}]
-    via1 $xs [expr {$row_a + 0.34}]
-    m2v $xs [expr {$row_a + 0.34}] $t_tail1
-    via2 $xs $t_tail1
-    via1 $x $pad_a x
-    m2v $x $pad_a $t_inn
-    via2 $x $t_inn
+    # A fingers (M1) and B fingers (M2). Every first_p drain faces a first_n drain across the
+    # gap between A and B, so both nodes see the same neighbours; the sources face outwards.
+    foreach {x drain gate dir} [list [expr {$s*4.0}] first_p inp -1 [expr {$s*1.9}] first_n inn 1] {
+        device nfet_01v8_lvt 1 0.9 $x $row_a
+        set xd [expr {$x + $dir*$s*0.595}]
+        set xs [expr {$x - $dir*$s*0.595}]
+        via1 $xd [expr {$row_a + 0.34}]
+        m2v $xd [expr {$row_a + 0.34}] $stub_top
+        via2 $xd [set ::t_$drain]
+        via1 $xs [expr {$row_a + 0.34}]
+        m2v $xs [expr {$row_a + 0.34}] $stub_top
+        via2 $xs $t_tail1
+        via1 $x $pad_a x
+        m2v $x $pad_a [set ::t_$gate]
+        via2 $x [set ::t_$gate]
+    }
 }
 
 # MT: drain (left) to tail1, source (right) to vss, gate to the clk riser on the axis
@@ -176,22 +166,26 @@ via1 0 $pad_t x
 m2v 0 $pad_t $u_clk
 via2 0 $u_clk
 
-# first_p and first_n: equal tracks, each between vss shields, with equal stubs and risers
-m3h $t_first_p -4.595 4.595
-m3h $t_first_n -4.595 4.595
-m3h $t_tail1 -3.405 3.405
+# first_p and first_n: equal tracks either side of tail1, with equal stubs and risers
+m3h $t_first_p -3.405 3.405
+m3h $t_first_n -3.405 3.405
+m3h $t_tail1 -4.595 4.595
 m3h $t_inp -4.0 4.0
 m3h $t_inn -1.9 1.9
-foreach y $shield { m3h $y -7.4 7.4 }
+
+# both vss rails and the shields, joined at each end
 foreach s {-1 1} {
     set x [expr {$s*7.4}]
     via1 $x $rail0
     via1 $x $rail1
-    m2v $x $rail0 $rail1
-    foreach y $shield { via2 $x $y }
+    m2v $x $rail0 [lindex $shields end]
+    foreach y $shields { via2 $x $y }
 }
-via2 -3.0 $t_first_p
-via2 3.0 $t_first_n
+foreach y $shields { m3h $y -7.4 7.4 }
+
+# risers to the second stage, joined to the nearest drain stub of their own net
+m2h $t_first_p -3.405 -2.95
+m2h $t_first_n 2.495 2.95
 tap p -7.6 7.6 $rail0
 tap p $left $right $rail1
 
@@ -214,7 +208,7 @@ proc half {s side other} {
     m1v [expr {$x + $s*0.22}] $rail1 [expr {$row_b - 0.21}]
     set xs [expr {$x + $s*0.22}]
     via1 $xs [expr {$row_c - 0.34}]
-    m2v $xs $u_tail2 [expr {$row_c - 0.34}]
+    m2v $xs [expr {min($u_latch(p), $u_latch(n)) - 0.185}] [expr {$row_c - 0.34}]
     via2 $xs $u_tail2
     set xj [expr {$x + $s*0.65}]
     m1h $u_latch($other) $x $xj
@@ -225,13 +219,13 @@ proc half {s side other} {
     set x [expr {$s*4.2}]
     device nfet_01v8 0.84 0.3 $x $row_b
     set pr [expr {$row_b + [pad_y n 0.84]}]
-    set xr [expr {$s*3.0}]
+    set xr [expr {$s*2.95}]
     m1h $pr $x $xr
     via1 $xr $pr x
     m2v $xr $t_first_p $u_tail2
     set xd [expr {$x + $s*0.295}]
     via1 $xd [expr {$row_b + 0.26}]
-    m2v $xd [expr {$row_b + 0.26}] $u_latch($side)
+    m2v $xd [expr {$row_b + 0.26}] [expr {max($u_latch(p), $u_latch(n)) + 0.185}]
     via2 $xd $u_latch($side)
     m1v [expr {$x - $s*0.295}] $rail1 [expr {$row_b - 0.42}]
 
@@ -253,7 +247,7 @@ proc half {s side other} {
     device pfet_01v8 1 0.15 $x $row_c 1
     set xd [expr {$x - $s*0.22}]
     via1 $xd [expr {$row_c - 0.34}]
-    m2v $xd $u_tail2 [expr {$row_c - 0.34}]
+    m2v $xd [expr {min($u_latch(p), $u_latch(n)) - 0.185}] [expr {$row_c - 0.34}]
     via2 $xd $u_tail2
     m1v [expr {$x + $s*0.22}] [expr {$row_c + 0.5}] $rail2
     set xj [expr {$x + $s*0.65}]
@@ -274,7 +268,7 @@ proc half {s side other} {
     m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.05}]
     m1v [expr {$x - $s*0.22}] $rail1 [expr {$row_b - 0.21}]
     m1v [expr {$x - $s*0.22}] [expr {$row_c + 0.21}] $rail2
-    set xj [expr {$x - $s*0.65}]
+    set xj [expr {$x - $s*0.55}]
     m1h $u_latch($side) $x $xj
     via1 $xj $u_latch($side) x
     via2 $xj $u_latch($side)
@@ -320,14 +314,14 @@ via1 -11.75 $u_clk x
 via2 -11.75 $u_clk
 
 # channel tracks of the second stage
-m3h $u_latch(p) -7.75 1.65
-m3h $u_latch(n) -1.65 7.75
+m3h $u_latch(p) -7.85 1.65
+m3h $u_latch(n) -1.65 7.85
 m3h $u_tail2 -6.18 6.18
-m3h $u_clk -11.75 4.85
-m3h $u_clk_b -12.18 7.05
+m3h $u_clk -11.75 11.75
+m3h $u_clk_b -12.18 12.18
 
 # n well over the p row, with its tap under the vdd rail
-r nwell [expr {$left - 0.2}] 13.3 [expr {$right + 0.2}] 16.6
+r nwell [expr {$left - 0.2}] [expr {$row_c - 1.2}] [expr {$right + 0.2}] [expr {$rail2 + 0.55}]
 tap n $left $right $rail2
 
 # labels: ports, then the inner nets that benches probe
