@@ -1,4 +1,4 @@
-# Kotrel build: netlists from xschem, the RTL for d_cosim, the main run and the checks
+# Kotrel build: netlists from xschem, the drawn comparator and latch, the RTL for d_cosim, the main run and the checks
 
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := xschem/xschemrc
@@ -9,15 +9,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist rtl run test check clean
+.PHONY: all build netlist layout layout-png rtl run test check clean
 
 all: run
 
-build: netlist rtl $(BUILD)/xschem/kotrel_analog.top.spice $(BUILD)/xschem/cdac.spice
+build: netlist layout rtl $(BUILD)/xschem/kotrel_analog.top.spice $(BUILD)/xschem/cdac.spice
 
 netlist: $(NETLISTS)
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp
+
+layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and some
 # parallel runs fail unless undo is kept in memory. A non-zero exit also
@@ -38,6 +40,21 @@ $(BUILD)/xschem/kotrel_analog.top.spice: $(BUILD)/xschem/kotrel_analog.spice
 	awk '/^\.subckt kotrel_analog /{keep=1} keep{print} keep && /^\.ends/{exit}' $< > $@
 	@grep -q '^\.ends' $@
 
+# One Magic script draws both cells. Magic waits at its prompt after a script error, so stdin
+# is closed, and the old GDS is removed so that a failed run leaves none.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+$(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds &: layout/comparator.tcl
+	@mkdir -p $(@D)
+	rm -f $(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@grep '^drc ' $(BUILD)/layout/magic.log
+	@test -s $(BUILD)/layout/comparator.gds && test -s $(BUILD)/layout/sr_latch.gds
+
+# Pictures of the drawn cells for the documents (committed; KLayout's Python module)
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) doc/layout/plot.py $(BUILD)/layout doc/layout
+
 # SAR logic for ngspice's d_cosim (Icarus)
 $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_logic.sv benches/sar_cosim.sv
 	@mkdir -p $(@D)
@@ -51,7 +68,7 @@ run: build
 test: build
 	python3 -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
