@@ -11,7 +11,7 @@ The comparator is a double-tail dynamic comparator after Schinkel et al. (ISSCC 
 
 ## Sizing
 
-The comparator's noise is what dithers the quantizer, so it must sit between 0.5 and 0.7 mV rms at every corner. The first stage is an integrator: for an integration time T its input-referred variance is S/(2T), where S is the white density of the pair. In weak to moderate inversion that is about 4kT·γ·(I/gm)/(C·ΔV), with C the first-stage node capacitance and ΔV the fall before the second stage fires, so the noise is set by C and not by the current. The first-stage node is therefore kept small: minimum-width precharge devices, a narrow pair (2/0.9 um, lvt) and no added capacitor, with an estimated 0.5 fF of wiring (Cw1, Cw2). The largest share of the node is the gate of MR1 and MR2. These are 0.84/0.3 um because at minimum size their mismatch set most of the offset (doc/failures/comparator-second-stage-offset.md).
+The comparator's noise is what dithers the quantizer, so it must sit between 0.5 and 0.7 mV rms at every corner. The first stage is an integrator: for an integration time T its input-referred variance is S/(2T), where S is the white density of the pair. In weak to moderate inversion that is about 4kT·γ·(I/gm)/(C·ΔV), with C the first-stage node capacitance and ΔV the fall before the second stage fires, so the noise is set by C and not by the current. The first-stage node is therefore kept small: minimum-width precharge devices, a narrow pair (2/0.9 um, lvt) and no added capacitor. The schematic holds no wiring, and the benches simulate the extracted layout, whose wiring is described below. The largest share of the node is the gate of MR1 and MR2. These are 0.84/0.3 um because at minimum size their mismatch set most of the offset (doc/failures/comparator-second-stage-offset.md).
 
 With a tail switch the pair's gate drive is 0.6 V less a threshold, which is weak inversion at ss_cold and strong at ff_hot. A wide tail let the noise rise by 1.33 times from ss_cold to ff_hot, too much for the 0.5 to 0.7 mV window. The tail MT is narrow and long (0.42/0.8 um): it drops 32 mV at ss_cold (under the 50 mV allowed) but 60 mV at ff_hot, where it holds back the current and the pair's inversion. That brings the ratio down to 1.18.
 
@@ -21,21 +21,48 @@ The pair's area (1.8 um2) gives about 4 mV of threshold mismatch per device. The
 
 benches/comparator_noise.sp runs one transient decision at +1 mV to get T, from cmp_clk at 50 % to the leading latch node at vdd/2, and the first-stage node voltage at that instant. A second copy of the comparator is biased with clk high and its first-stage nodes held at the midpoint of vdd and that voltage by 1 MH inductors, which are open at the noise frequencies. .noise gives the input-referred density between 90 and 110 MHz (above the flicker corner, below the parasitic roll-off), and the bench prints density/sqrt(2T). ngspice has no periodic noise analysis, so this is an estimate.
 
-## Results (schematic)
+## Layout
 
-The noise rows come from `signoff sim signoff/kotrel.toml comparator_noise --corner C`, the offset and power rows from `signoff sim signoff/kotrel.toml offset --corner tt --samples 40`, and the delay from `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40`.
+Both cells are drawn by layout/comparator.tcl, which places the kit's generated devices (nf 1, no guard ring) and wires them. `make layout` writes build/layout/comparator.gds and build/layout/sr_latch.gds and prints Magic's full-rule error count for each. Gates connect on metal1, drains and sources on metal2 stubs, and tracks run on metal3.
 
-| Figure | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| Noise, mV rms (.noise estimate) | 0.537 | 0.567 | 0.636 |
-| Integration time T, ns | 2.83 | 2.12 | 1.69 |
-| Tail drop at mid-integration, mV | 32 | 43 | 60 |
-| Offset sigma, 40 samples, mV | | 5.76 | |
-| Worst decision delay, 40 samples, ns | 3.55 | | |
-| Comparator power at 4 MHz decisions, uW | | 2.2 to 2.5 | |
-| Latch power, one toggle in the measured cycle, uW | | 0.14 to 0.16 | |
+![comparator](layout/comparator.png)
 
-The delay runs from cmp_clk at 50 % to q at 50 %, 1 mV beyond each sample's own offset in both signs. Kickback on the 2.7 pF inputs, read from a scratch copy of the decision deck at ss_cold (sample 5), is 0.36 mV common mode and 24 uV differential during a decision, far below the 1 mV that the decision bench resolves.
+The comparator has three rows. The bottom row holds the input pair as four lvt fingers of 1/0.9 um in the order A B B A (A is M1, B is M2), with an lvt dummy tied to vss at each end and the tail MT on the axis. Every first_p drain faces a first_n drain across the gap between an A and a B finger, and the sources face outwards. The middle row holds the second-stage n devices and the buffers, and the top row, in the n well, the p devices, with MT2 split into two 1 um halves. Every stage is drawn by one procedure for the p side and again with x negated for the n side, so the two halves are mirror images. first_p and first_n run on tracks of equal length on either side of the tail1 track, with a vss shield on their outer side, and their risers to the second stage are the same length. latch_p and latch_n are arranged the same way around tail2. The clock inverter MI1/MI2 is the only device without a mirror image and sits at the left end. Substrate taps run under both vss rails and the n-well tap under the vdd rail. All ports and the nets that the benches probe (first_p, first_n, tail1, latch_p, latch_n, tail2, clk_b, latch_pb, latch_nb) are labelled in the top cell.
+
+![SR latch](layout/sr_latch.png)
+
+The SR latch is drawn the same way as its own cell, one NOR gate a half, with the s and r inputs on the gate links of its inner columns. It is meant to sit to the right of the comparator, with outp and outn running to s and r.
+
+The pictures are drawn from the GDS by doc/layout/plot.py (`make layout-png`). signoff/comparator.toml judges both cells on their own: DRC in the kit's KLayout deck and in Magic's full rules, LVS, and one row on the decision at tt, ss_cold and ff_hot with no mismatch.
+
+## Results, schematic and extracted
+
+Every figure below comes from the command named in its row, run once with `--schematic` (the xschem netlist, which carries no wiring) and once without (the netlist that signoff extracts from the layout). The noise figures are .noise estimates.
+
+| Figure | Command | ss_cold schematic | ss_cold extracted | tt schematic | tt extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|---|
+| Worst decision delay, 40 samples, ns | `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | 3.20 | 6.41 | | | | |
+| Worst decision delay, no mismatch, ns | `signoff sim signoff/kotrel.toml decision --corner tt,ss_cold,ff_hot --samples 0 -j 3` | 2.98 | 5.99 | 2.11 | 4.10 | 1.66 | 3.08 |
+| Offset sigma, 40 samples, mV | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 3` | | | 5.74 | 6.71 | | |
+| Offset with no mismatch, mV | `signoff sim signoff/kotrel.toml offset --corner tt,ss_cold,ff_hot --samples 0 -j 3` | -0.024 | -0.024 | -0.024 | 0.024 | -0.024 | 0.024 |
+| Noise, mV rms | `signoff sim signoff/kotrel.toml comparator_noise --corner tt,ss_cold,ff_hot -j 3` | 0.558 | 0.417 | 0.590 | 0.441 | 0.662 | 0.495 |
+| Integration time T, ns | the same | 2.62 | 5.25 | 1.96 | 3.71 | 1.56 | 2.83 |
+| Tail drop at mid-integration, mV | the same | 32 | 28 | 43 | 39 | 60 | 57 |
+| Comparator power at 4 MHz decisions, uW | the offset run with no mismatch | 1.13 | 2.35 | 2.13 | 4.42 | 2.96 | 5.49 |
+| Latch power, one toggle in the measured cycle, uW | the same | 0.045 | 0.080 | 0.080 | 0.117 | 0.113 | 0.170 |
+
+`signoff run signoff/comparator.toml` judges the same decision on the extracted cells with its own row and reads 4.10, 6.01 and 3.07 ns at tt, ss_cold and ff_hot (SIGNOFF PASS). The offset with no mismatch is found by bisection to 0.05 mV, so 0.024 mV either way is the resolution, and the layout adds no systematic offset that the bench can see. The 40-sample sigma differs by more than the two netlists explain, because each finger of the drawn pair draws its own mismatch and the draws are not those of the schematic. With 40 samples a sigma is known to about 11 %.
+
+The extracted wiring capacitance, the same netlist at every corner, is summed from build/extracted/comparator.spice (`signoff extract signoff/comparator.toml`, then `python3 layout/node_cap.py build/extracted/comparator.spice first_p first_n latch_p latch_n`). It counts every capacitor on the net, to ground and to other nets, and leaves out the junctions, which the device models add.
+
+| Net | Extracted wiring, fF |
+|---|---|
+| first_p | 5.55 |
+| first_n | 5.54 |
+| latch_p | 7.79 |
+| latch_n | 7.82 |
+
+That is ten times the 0.5 fF that the schematic used to carry as an estimate, and it is why the extracted comparator is slower, uses twice the power and is quieter. The noise is now below the 0.5 mV floor of the noise budget at every corner, which is an open item (doc/failures/layout-first-stage-load.md). The delay stays far inside the 20 ns row. The delay runs from cmp_clk at 50 % to q at 50 %, 1 mV beyond each sample's own offset in both signs. Kickback on the 2.7 pF inputs, read from a scratch copy of the decision deck on the schematic at ss_cold (sample 5), is 0.36 mV common mode and 24 uV differential during a decision, far below the 1 mV that the decision bench resolves.
 
 ## SR latch
 
