@@ -29,6 +29,10 @@ xclk clk_r 0 0 vlogic vlogic cmp_clk sky130_fd_sc_hd__buf_4
 xdut inp inn cmp_clk outp outn vdd 0 comparator
 xlatch outp outn q qb vdd_latch 0 sr_latch
 xload q 0 0 vlogic vlogic q_load sky130_fd_sc_hd__buf_1
+* wire loads of the top level (kotrel_analog)
+cwire_p outp 0 1f
+cwire_n outn 0 1f
+cwire_q q 0 5f
 .ic v(q)=0 v(qb)={vdd}
 
 .control

@@ -63,3 +63,19 @@ C {devices/lab_pin.sym} 500 600 0 1 {name=l36 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 500 640 0 1 {name=l37 sig_type=std_logic lab=cmp_b}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 800 600 0 0 {name=Cw1
+m=1
+value=1f}
+C {devices/lab_pin.sym} 800 570 0 0 {name=lw1 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 800 630 0 0 {name=lw101 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 950 600 0 0 {name=Cw2
+m=1
+value=1f}
+C {devices/lab_pin.sym} 950 570 0 0 {name=lw2 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 950 630 0 0 {name=lw102 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1100 600 0 0 {name=Cw3
+m=1
+value=5f}
+C {devices/lab_pin.sym} 1100 570 0 0 {name=lw3 sig_type=std_logic lab=cmp}
+C {devices/lab_pin.sym} 1100 630 0 0 {name=lw103 sig_type=std_logic lab=vss}
+T {Cw1 to Cw3 are estimated wire loads: the short links from the comparator to the latch beside it, and the wire from q to the logic's input cell.} 800 680 0 0 0.25 0.25 {}
