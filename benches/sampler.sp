@@ -3,6 +3,9 @@ Kotrel sampler bench: bootstrap switch, one DAC side and its drivers
 * the range where the switch is weakest. Once the sample is taken the source
 * steps to 0 V, so the held plate sees the switch's worst leakage, and the
 * plate holds for 1.8 us with the DAC still. Then bit 9 falls and bit 0 rises.
+* Two short tracks follow for the overstress peak. The DAC returns to its
+* preset 100 ns ahead of the first, so the switch closes from a held 1.2 V
+* onto a 0 V input; it then samples 0 V and closes from there onto 1.2 V.
 
 .include ../build/xschem/bootstrap_switch.spice
 .include ../build/xschem/cdac_driver.spice
@@ -11,14 +14,14 @@ Kotrel sampler bench: bootstrap switch, one DAC side and its drivers
 
 .param vin_level=1.2
 
-* supplies: the analog side ramps up with sample held low, as in reset
+* supplies: analog and reference ramp up with sample held low, as in reset
 vdd vdd 0 pwl(0 0 200n {vdd})
-vref vref_source 0 {vref}
+vref vref_source 0 pwl(0 0 200n {vref})
 rref vref_source vref 10
 vlogic vlogic 0 {vdd}
 
 * input, stepping away from the held level 20 ns after the sampling instant
-vsource source 0 pwl(0 {vin_level} 1097.5n {vin_level} 1107.5n 0)
+vsource source 0 pwl(0 {vin_level} 1097.5n {vin_level} 1107.5n 0 3620n 0 3630n {vin_level})
 rsource source vin 1k
 
 * switch, array and drivers
@@ -28,16 +31,19 @@ xdriver in[9] in[8] in[7] in[6] in[5] in[4] in[3] in[2] in[1] in[0]
 + bot[9] bot[8] bot[7] bot[6] bot[5] bot[4] bot[3] bot[2] bot[1] bot[0] vref vdd 0 cdac_driver
 
 * logic side: pulse sources through 50 Ohm into kit buffers on their own supply
-* sample rises at 500 ns and falls at the sampling instant, 577 ns later
-vsample sample_source 0 pulse(0 {vdd} 500n 1n 1n 576n 10u)
+* sample rises at 500 ns and falls at the sampling instant, 577 ns later,
+* then tracks twice more for 200 ns from 3.4 us and 3.8 us
+vsample sample_source 0 pwl(0 0 500n 0 501n {vdd} 1077n {vdd} 1078n 0
++ 3400n 0 3401n {vdd} 3600n {vdd} 3601n 0 3800n 0 3801n {vdd} 4000n {vdd} 4001n 0)
 rsample sample_source sample_a 50
 xbuffer_sample sample_a 0 0 vlogic vlogic sample sky130_fd_sc_hd__buf_2
 
-* bit 9 starts at its preset and falls 1.9 us after sampling, bit 0 rises 200 ns later
-vbit9 bit9_source 0 pulse({vdd} 0 2977n 1n 1n 10u 20u)
+* bit 9 starts at its preset and falls 1.9 us after sampling, bit 0 rises
+* 200 ns later, and both return to the preset 100 ns before the next track
+vbit9 bit9_source 0 pwl(0 {vdd} 2977n {vdd} 2978n 0 3300n 0 3301n {vdd})
 rbit9 bit9_source in9_a 50
 xbuffer9 in9_a 0 0 vlogic vlogic in[9] sky130_fd_sc_hd__buf_2
-vbit0 bit0_source 0 pulse(0 {vdd} 3177n 1n 1n 10u 20u)
+vbit0 bit0_source 0 pwl(0 0 3177n 0 3178n {vdd} 3300n {vdd} 3301n 0)
 rbit0 bit0_source in0_a 50
 xbuffer0 in0_a 0 0 vlogic vlogic in[0] sky130_fd_sc_hd__buf_2
 vlow low_source 0 0
@@ -58,8 +64,9 @@ xbuffer1 low_a 0 0 vlogic vlogic in[1] sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(top) v(vin) v(source) v(sample) v(sample_source) v(bit9_source) v(bit0_source)
-+ v(xswitch.boost_top) v(xswitch.boost_bot) v(bot[9]) v(bot[0]) v(vdd)
-tran 0.1n 3.4u
++ v(xswitch.boost_top) v(xswitch.boost_bot) v(xswitch.gate) v(xswitch.gate_ctl)
++ v(xswitch.gate_dis) v(xswitch.sample_b) v(bot[9]) v(bot[0]) v(vdd)
+tran 0.1n 4.1u
 let lsb = 2.34e-3
 meas tran supply find v(vdd) at=3u
 let half = supply/2
@@ -117,5 +124,32 @@ let t_final0 = t_step0 + 190n
 meas tran top_final0 find v(top) at=$&t_final0
 let bit0_step_lsb = (top_final0 - top_final)/lsb
 echo "bit0_step_lsb = $&bit0_step_lsb"
+
+* overstress: the peak over the whole run of drain to source, gate to source
+* and gate to drain of every device in the switch
+define peak(a, b) vecmax(abs(a - b))
+define larger(a, b) a*(a ge b) + b*(b gt a)
+define device(d, g, s) larger(larger(peak(d, s), peak(g, s)), peak(g, d))
+let stress_mpinv = device(v(xswitch.sample_b), v(sample), v(vdd))
+let stress_mninv = device(v(xswitch.sample_b), v(sample), 0)
+let stress_mchgtop = device(v(vdd), v(xswitch.gate), v(xswitch.boost_top))
+let stress_mchgbot = device(v(xswitch.boost_bot), v(xswitch.sample_b), 0)
+let stress_mtop = device(v(xswitch.gate), v(xswitch.gate_ctl), v(xswitch.boost_top))
+let stress_mctlup = device(v(xswitch.gate_ctl), v(xswitch.gate), v(xswitch.boost_top))
+let stress_mctldn = device(v(xswitch.gate_ctl), v(xswitch.gate), v(xswitch.boost_bot))
+let stress_mkick = device(v(xswitch.gate_ctl), v(sample), v(xswitch.boost_bot))
+let stress_mbot = device(v(xswitch.boost_bot), v(xswitch.gate), v(vin))
+let stress_mdis1 = device(v(xswitch.gate), v(vdd), v(xswitch.gate_dis))
+let stress_mdis2 = device(v(xswitch.gate_dis), v(xswitch.sample_b), 0)
+let stress_msw = device(v(top), v(xswitch.gate), v(vin))
+echo "devices: MPINV $&stress_mpinv MNINV $&stress_mninv MCHGTOP $&stress_mchgtop MCHGBOT $&stress_mchgbot"
+echo "devices: MTOP $&stress_mtop MCTLUP $&stress_mctlup MCTLDN $&stress_mctldn MKICK $&stress_mkick"
+echo "devices: MBOT $&stress_mbot MDIS1 $&stress_mdis1 MDIS2 $&stress_mdis2 MSW $&stress_msw"
+let max_stress_v = larger(larger(stress_mpinv, stress_mninv), larger(stress_mchgtop, stress_mchgbot))
+let max_stress_v = larger(max_stress_v, larger(larger(stress_mtop, stress_mctlup), larger(stress_mctldn, stress_mkick)))
+let max_stress_v = larger(max_stress_v, larger(larger(stress_mbot, stress_mdis1), larger(stress_mdis2, stress_msw)))
+echo "max_stress_v = $&max_stress_v"
+let stress_headroom_v = supply - max_stress_v
+echo "stress_headroom_v = $&stress_headroom_v"
 .endc
 .end
