@@ -65,7 +65,7 @@ xbuffer1 low_a 0 0 vlogic vlogic in[1] sky130_fd_sc_hd__buf_2
 set num_threads=1
 save v(top) v(vin) v(source) v(sample) v(sample_source) v(bit9_source) v(bit0_source)
 + v(xswitch.boost_top) v(xswitch.boost_bot) v(xswitch.gate) v(xswitch.gate_ctl)
-+ v(xswitch.gate_dis) v(xswitch.sample_b) v(bot[9]) v(bot[0]) v(vdd)
++ v(xswitch.sample_b) v(xswitch.sample_i) v(xswitch.hold) v(bot[9]) v(bot[0]) v(vdd)
 tran 0.1n 4.1u
 let lsb = 2.34e-3
 meas tran supply find v(vdd) at=3u
@@ -117,10 +117,10 @@ meas tran t_settled when settle_err=0 fall=last from=$&t_step to=$&t_final
 let settle_ns = (t_settled - t_step)*1e9
 echo "settle_ns = $&settle_ns"
 
-* bit 0 step, for the record
+* bit 0 step, for the record, before the bits return to the preset
 let t_step0 = 0
 meas tran t_step0 when v(bit0_source)=$&half rise=1
-let t_final0 = t_step0 + 190n
+let t_final0 = t_step0 + 100n
 meas tran top_final0 find v(top) at=$&t_final0
 let bit0_step_lsb = (top_final0 - top_final)/lsb
 echo "bit0_step_lsb = $&bit0_step_lsb"
@@ -132,22 +132,38 @@ define larger(a, b) a*(a ge b) + b*(b gt a)
 define device(d, g, s) larger(larger(peak(d, s), peak(g, s)), peak(g, d))
 let stress_mpinv = device(v(xswitch.sample_b), v(sample), v(vdd))
 let stress_mninv = device(v(xswitch.sample_b), v(sample), 0)
+let stress_mpbuf = device(v(xswitch.sample_i), v(xswitch.sample_b), v(vdd))
+let stress_mnbuf = device(v(xswitch.sample_i), v(xswitch.sample_b), 0)
+let stress_mph = device(v(xswitch.hold), v(xswitch.sample_i), v(vdd))
+let stress_mnh = device(v(xswitch.hold), v(xswitch.sample_i), 0)
 let stress_mchgtop = device(v(vdd), v(xswitch.gate), v(xswitch.boost_top))
-let stress_mchgbot = device(v(xswitch.boost_bot), v(xswitch.sample_b), 0)
+let stress_mchgbot = device(v(xswitch.boost_bot), v(xswitch.hold), 0)
 let stress_mtop = device(v(xswitch.gate), v(xswitch.gate_ctl), v(xswitch.boost_top))
-let stress_mctlup = device(v(xswitch.gate_ctl), v(xswitch.gate), v(xswitch.boost_top))
+let stress_mkick = device(v(xswitch.gate_ctl), v(xswitch.sample_i), v(xswitch.boost_bot))
 let stress_mctldn = device(v(xswitch.gate_ctl), v(xswitch.gate), v(xswitch.boost_bot))
-let stress_mkick = device(v(xswitch.gate_ctl), v(sample), v(xswitch.boost_bot))
+let stress_mlift = device(v(xswitch.gate_ctl), v(xswitch.sample_i), v(vdd))
+let stress_mdis = device(v(xswitch.gate), v(xswitch.gate_ctl), v(xswitch.boost_bot))
 let stress_mbot = device(v(xswitch.boost_bot), v(xswitch.gate), v(vin))
-let stress_mdis1 = device(v(xswitch.gate), v(vdd), v(xswitch.gate_dis))
-let stress_mdis2 = device(v(xswitch.gate_dis), v(xswitch.sample_b), 0)
 let stress_msw = device(v(top), v(xswitch.gate), v(vin))
-echo "devices: MPINV $&stress_mpinv MNINV $&stress_mninv MCHGTOP $&stress_mchgtop MCHGBOT $&stress_mchgbot"
-echo "devices: MTOP $&stress_mtop MCTLUP $&stress_mctlup MCTLDN $&stress_mctldn MKICK $&stress_mkick"
-echo "devices: MBOT $&stress_mbot MDIS1 $&stress_mdis1 MDIS2 $&stress_mdis2 MSW $&stress_msw"
-let max_stress_v = larger(larger(stress_mpinv, stress_mninv), larger(stress_mchgtop, stress_mchgbot))
-let max_stress_v = larger(max_stress_v, larger(larger(stress_mtop, stress_mctlup), larger(stress_mctldn, stress_mkick)))
-let max_stress_v = larger(max_stress_v, larger(larger(stress_mbot, stress_mdis1), larger(stress_mdis2, stress_msw)))
+let max_stress_v = 0
+let max_stress_v = larger(max_stress_v, stress_mpinv)
+let max_stress_v = larger(max_stress_v, stress_mninv)
+let max_stress_v = larger(max_stress_v, stress_mpbuf)
+let max_stress_v = larger(max_stress_v, stress_mnbuf)
+let max_stress_v = larger(max_stress_v, stress_mph)
+let max_stress_v = larger(max_stress_v, stress_mnh)
+let max_stress_v = larger(max_stress_v, stress_mchgtop)
+let max_stress_v = larger(max_stress_v, stress_mchgbot)
+let max_stress_v = larger(max_stress_v, stress_mtop)
+let max_stress_v = larger(max_stress_v, stress_mkick)
+let max_stress_v = larger(max_stress_v, stress_mctldn)
+let max_stress_v = larger(max_stress_v, stress_mlift)
+let max_stress_v = larger(max_stress_v, stress_mdis)
+let max_stress_v = larger(max_stress_v, stress_mbot)
+let max_stress_v = larger(max_stress_v, stress_msw)
+echo "devices: MPINV $&stress_mpinv MNINV $&stress_mninv MPBUF $&stress_mpbuf MNBUF $&stress_mnbuf MPH $&stress_mph"
+echo "devices: MNH $&stress_mnh MCHGTOP $&stress_mchgtop MCHGBOT $&stress_mchgbot MTOP $&stress_mtop MKICK $&stress_mkick"
+echo "devices: MCTLDN $&stress_mctldn MLIFT $&stress_mlift MDIS $&stress_mdis MBOT $&stress_mbot MSW $&stress_msw"
 echo "max_stress_v = $&max_stress_v"
 let stress_headroom_v = supply - max_stress_v
 echo "stress_headroom_v = $&stress_headroom_v"

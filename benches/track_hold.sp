@@ -2,7 +2,7 @@ Kotrel track and hold: held pedestal against DC input level
 * One side as in the macro: the switch, the n-side array at its preset (bit 9
 * at vref) and its drivers, fed from 1 kOhm. The source steps through 15 DC
 * levels spanning a -1 dBFS sine (0.6 V +- 0.535 V), and each level is
-* tracked for 200 ns and sampled by the logic's buffered edge. The held top
+* tracked for 577 ns, as in a conversion, and sampled by the logic's buffered edge. The held top
 * plate less the source, 20 ns after each sampling instant, goes to
 * track_hold.txt for benches/track_hold.py to fit.
 
@@ -21,15 +21,15 @@ vref vref_source 0 pwl(0 0 200n {vref})
 rref vref_source vref 10
 vlogic vlogic 0 {vdd}
 
-* source: level k from 240 ns after the k-th sampling instant before it
+* source: level k+1 from 40 ns after the k-th sampling instant
 vsource source 0 pwl(0 {level(0)}
-+ 740n {level(0)} 750n {level(1)} 1040n {level(1)} 1050n {level(2)}
-+ 1340n {level(2)} 1350n {level(3)} 1640n {level(3)} 1650n {level(4)}
-+ 1940n {level(4)} 1950n {level(5)} 2240n {level(5)} 2250n {level(6)}
-+ 2540n {level(6)} 2550n {level(7)} 2840n {level(7)} 2850n {level(8)}
-+ 3140n {level(8)} 3150n {level(9)} 3440n {level(9)} 3450n {level(10)}
-+ 3740n {level(10)} 3750n {level(11)} 4040n {level(11)} 4050n {level(12)}
-+ 4340n {level(12)} 4350n {level(13)} 4640n {level(13)} 4650n {level(14)})
++ 917.5n {level(0)} 927.5n {level(1)} 1617.5n {level(1)} 1627.5n {level(2)}
++ 2317.5n {level(2)} 2327.5n {level(3)} 3017.5n {level(3)} 3027.5n {level(4)}
++ 3717.5n {level(4)} 3727.5n {level(5)} 4417.5n {level(5)} 4427.5n {level(6)}
++ 5117.5n {level(6)} 5127.5n {level(7)} 5817.5n {level(7)} 5827.5n {level(8)}
++ 6517.5n {level(8)} 6527.5n {level(9)} 7217.5n {level(9)} 7227.5n {level(10)}
++ 7917.5n {level(10)} 7927.5n {level(11)} 8617.5n {level(11)} 8627.5n {level(12)}
++ 9317.5n {level(12)} 9327.5n {level(13)} 10017.5n {level(13)} 10027.5n {level(14)})
 rsource source vin 1k
 
 xswitch vin top sample vdd 0 bootstrap_switch
@@ -37,8 +37,8 @@ xdac top bot[9] bot[8] bot[7] bot[6] bot[5] bot[4] bot[3] bot[2] bot[1] bot[0] 0
 xdriver in[9] in[8] in[7] in[6] in[5] in[4] in[3] in[2] in[1] in[0]
 + bot[9] bot[8] bot[7] bot[6] bot[5] bot[4] bot[3] bot[2] bot[1] bot[0] vref vdd 0 cdac_driver
 
-* logic: sample through a kit buffer, high for 200 ns in every 300 ns from 300 ns
-vsample sample_source 0 pulse(0 {vdd} 300n 1n 1n 199n 300n)
+* logic: sample through a kit buffer, high for 577 ns in every 700 ns from 300 ns
+vsample sample_source 0 pulse(0 {vdd} 300n 1n 1n 576n 700n)
 rsample sample_source sample_a 50
 xbuffer_sample sample_a 0 0 vlogic vlogic sample sky130_fd_sc_hd__buf_2
 
@@ -64,11 +64,11 @@ xbuffer0 low_a 0 0 vlogic vlogic in[0] sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(top) v(source) v(sample_source)
-tran 0.1n 4.75u
+tran 0.1n 10.72u
 echo "level_v held_v" > track_hold.txt
 let k = 0
 while k < 15
-  let t_sample = 500.5n + k*300n
+  let t_sample = 877.5n + k*700n
   let t_held = t_sample + 20n
   let source_level = 1e9
   let top_level = 1e9

@@ -10,7 +10,7 @@ C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=sample}
 C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=vss}
 T {Bootstrapped sampling switch (after Abo and Gray). The boost capacitor charges statically while sample is low.} -400 -720 0 0 0.35 0.35 {}
-T {sample inverter} 0 -660 0 0 0.3 0.3 {}
+T {sample buffers} 0 -660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MPINV
 L=0.15
 W=1
@@ -47,12 +47,7 @@ C {devices/lab_pin.sym} 20 -450 0 0 {name=l5 sig_type=std_logic lab=sample_b}
 C {devices/lab_pin.sym} -20 -420 0 0 {name=l6 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -420 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {boost capacitor and its charge path} 400 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -420 0 0 {name=CBOOST model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -450 0 0 {name=l9 sig_type=std_logic lab=boost_top}
-C {devices/lab_pin.sym} 400 -390 0 0 {name=l10 sig_type=std_logic lab=boost_bot}
-T {about 300 fF, over ten times the gate node} 460 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -560 0 0 {name=MCHGTOP
+C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=MPBUF
 L=0.15
 W=1
 nf=1
@@ -66,14 +61,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -590 0 0 {name=l11 sig_type=std_logic lab=boost_top}
-C {devices/lab_pin.sym} 380 -560 0 0 {name=l12 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 420 -530 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 -560 0 0 {name=l14 sig_type=std_logic lab=boost_top}
-T {on while gate is low, so no sample edge is needed} 460 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -280 0 0 {name=MCHGBOT
+C {devices/lab_pin.sym} 20 -310 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 sig_type=std_logic lab=sample_b}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l11 sig_type=std_logic lab=sample_i}
+C {devices/lab_pin.sym} 20 -280 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MNBUF
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -85,12 +79,108 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -310 0 0 {name=l15 sig_type=std_logic lab=boost_bot}
-C {devices/lab_pin.sym} 380 -280 0 0 {name=l16 sig_type=std_logic lab=sample_b}
-C {devices/lab_pin.sym} 420 -250 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 -280 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {gate drive} 1000 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=MTOP
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l13 sig_type=std_logic lab=sample_i}
+C {devices/lab_pin.sym} -20 -140 0 0 {name=l14 sig_type=std_logic lab=sample_b}
+C {devices/lab_pin.sym} 20 -110 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -140 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPH
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=sample_i}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l19 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MNH
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 110 0 0 {name=l21 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l22 sig_type=std_logic lab=sample_i}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 140 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=CPIN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -590 0 0 {name=l25 sig_type=std_logic lab=sample}
+C {devices/lab_pin.sym} 200 -530 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {loads the logic's buffer, so its edge overshoots the rails less} 260 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=CSB model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -450 0 0 {name=l27 sig_type=std_logic lab=sample_b}
+C {devices/lab_pin.sym} 200 -390 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -280 0 0 {name=CSI model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -310 0 0 {name=l29 sig_type=std_logic lab=sample_i}
+C {devices/lab_pin.sym} 200 -250 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CHOLD model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l31 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {slow edges couple less into the nodes they gate} 260 -20 0 0 0.25 0.25 {}
+T {boost capacitor and its charge path} 800 -660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -560 0 0 {name=CBOOST model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -590 0 0 {name=l33 sig_type=std_logic lab=boost_top}
+C {devices/lab_pin.sym} 800 -530 0 0 {name=l34 sig_type=std_logic lab=boost_bot}
+T {about 300 fF, over ten times the gate node} 860 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -420 0 0 {name=MCHGTOP
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -450 0 0 {name=l35 sig_type=std_logic lab=boost_top}
+C {devices/lab_pin.sym} 780 -420 0 0 {name=l36 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 820 -390 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -420 0 0 {name=l38 sig_type=std_logic lab=boost_top}
+T {on while gate is low, so no sample edge is needed} 860 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -280 0 0 {name=MCHGBOT
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -310 0 0 {name=l39 sig_type=std_logic lab=boost_bot}
+C {devices/lab_pin.sym} 780 -280 0 0 {name=l40 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 820 -250 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -280 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -140 0 0 {name=CBOT model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -170 0 0 {name=l43 sig_type=std_logic lab=boost_bot}
+C {devices/lab_pin.sym} 800 -110 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {about 250 fF: with the weak MBOT it makes boost_bot ramp to vin over tens of ns} 860 -160 0 0 0.25 0.25 {}
+T {gate drive} 1400 -660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -560 0 0 {name=MTOP
 L=0.15
 W=2
 nf=1
@@ -104,14 +194,52 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -590 0 0 {name=l19 sig_type=std_logic lab=boost_top}
-C {devices/lab_pin.sym} 980 -560 0 0 {name=l20 sig_type=std_logic lab=gate_ctl}
-C {devices/lab_pin.sym} 1020 -530 0 0 {name=l21 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1020 -560 0 0 {name=l22 sig_type=std_logic lab=boost_top}
-T {lifts the gate to vin + vdd} 1060 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -420 0 0 {name=MCTLUP
+C {devices/lab_pin.sym} 1420 -590 0 0 {name=l45 sig_type=std_logic lab=boost_top}
+C {devices/lab_pin.sym} 1380 -560 0 0 {name=l46 sig_type=std_logic lab=gate_ctl}
+C {devices/lab_pin.sym} 1420 -530 0 0 {name=l47 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1420 -560 0 0 {name=l48 sig_type=std_logic lab=boost_top}
+T {lifts the gate to boost_bot + vdd} 1460 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -420 0 0 {name=MKICK
 L=0.15
 W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -450 0 0 {name=l49 sig_type=std_logic lab=gate_ctl}
+C {devices/lab_pin.sym} 1380 -420 0 0 {name=l50 sig_type=std_logic lab=sample_i}
+C {devices/lab_pin.sym} 1420 -390 0 0 {name=l51 sig_type=std_logic lab=boost_bot}
+C {devices/lab_pin.sym} 1420 -420 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {starts the turn-on while boost_bot is still held at vss} 1460 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -280 0 0 {name=MCTLDN
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -310 0 0 {name=l53 sig_type=std_logic lab=gate_ctl}
+C {devices/lab_pin.sym} 1380 -280 0 0 {name=l54 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1420 -250 0 0 {name=l55 sig_type=std_logic lab=boost_bot}
+C {devices/lab_pin.sym} 1420 -280 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {holds gate_ctl at boost_bot while tracking; weak, so MLIFT wins at the fall} 1460 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -140 0 0 {name=MLIFT
+L=0.15
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,13 +251,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -450 0 0 {name=l23 sig_type=std_logic lab=boost_top}
-C {devices/lab_pin.sym} 980 -420 0 0 {name=l24 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1020 -390 0 0 {name=l25 sig_type=std_logic lab=gate_ctl}
-C {devices/lab_pin.sym} 1020 -420 0 0 {name=l26 sig_type=std_logic lab=boost_top}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -280 0 0 {name=MCTLDN
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -140 0 0 {name=l58 sig_type=std_logic lab=sample_i}
+C {devices/lab_pin.sym} 1420 -110 0 0 {name=l59 sig_type=std_logic lab=gate_ctl}
+C {devices/lab_pin.sym} 1420 -140 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {turns MTOP off and MDIS on when sample falls} 1460 -160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MDIS
 L=0.15
-W=0.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,14 +270,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -310 0 0 {name=l27 sig_type=std_logic lab=gate_ctl}
-C {devices/lab_pin.sym} 980 -280 0 0 {name=l28 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1020 -250 0 0 {name=l29 sig_type=std_logic lab=boost_bot}
-C {devices/lab_pin.sym} 1020 -280 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {holds gate_ctl at boost_bot, so MTOP sees vdd at most} 1060 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=MKICK
-L=0.15
-W=0.5
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l61 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l62 sig_type=std_logic lab=gate_ctl}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l63 sig_type=std_logic lab=boost_bot}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {discharges the gate into boost_bot, so the gate never falls below it} 1460 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 140 0 0 {name=MBOT
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,69 +289,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -170 0 0 {name=l31 sig_type=std_logic lab=gate_ctl}
-C {devices/lab_pin.sym} 980 -140 0 0 {name=l32 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 1020 -110 0 0 {name=l33 sig_type=std_logic lab=boost_bot}
-C {devices/lab_pin.sym} 1020 -140 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {starts the turn-on while gate is still low} 1060 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -420 0 0 {name=MBOT
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -450 0 0 {name=l35 sig_type=std_logic lab=boost_bot}
-C {devices/lab_pin.sym} 1380 -420 0 0 {name=l36 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1420 -390 0 0 {name=l37 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1420 -420 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {gate discharge} 1400 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -280 0 0 {name=MDIS1
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -310 0 0 {name=l39 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1380 -280 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 -250 0 0 {name=l41 sig_type=std_logic lab=gate_dis}
-C {devices/lab_pin.sym} 1420 -280 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {cascode: keeps MDIS2 below vdd} 1460 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -140 0 0 {name=MDIS2
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -170 0 0 {name=l43 sig_type=std_logic lab=gate_dis}
-C {devices/lab_pin.sym} 1380 -140 0 0 {name=l44 sig_type=std_logic lab=sample_b}
-C {devices/lab_pin.sym} 1420 -110 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 -140 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {sampling switch} 1800 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -560 0 0 {name=MSW
+C {devices/lab_pin.sym} 1420 110 0 0 {name=l65 sig_type=std_logic lab=boost_bot}
+C {devices/lab_pin.sym} 1380 140 0 0 {name=l66 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1420 170 0 0 {name=l67 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1420 140 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {weak on purpose: the gate rises with boost_bot slowly enough for vout to follow, and the fall draws little from vin} 1460 120 0 0 0.25 0.25 {}
+T {sampling switch} 2200 -660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -560 0 0 {name=MSW
 L=0.15
 W=2.2
 nf=1
@@ -236,34 +309,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -590 0 0 {name=l47 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1780 -560 0 0 {name=l48 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1820 -530 0 0 {name=l49 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1820 -560 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {840 Ohm at 1.2 V in at ss_cold, kept narrow for charge injection} 1860 -580 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 100 0 0 {name=Cw1
+C {devices/lab_pin.sym} 2220 -590 0 0 {name=l69 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 2180 -560 0 0 {name=l70 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2220 -530 0 0 {name=l71 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 2220 -560 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {840 Ohm at 1.2 V in at ss_cold, kept narrow for charge injection} 2260 -580 0 0 0.25 0.25 {}
+C {devices/capa.sym} 0 400 0 0 {name=Cw1
 m=1
 value=2f}
-C {devices/lab_pin.sym} 0 70 0 0 {name=lw1 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 0 130 0 0 {name=lw101 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 150 100 0 0 {name=Cw2
+C {devices/lab_pin.sym} 0 370 0 0 {name=lw1 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 0 430 0 0 {name=lw101 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 150 400 0 0 {name=Cw2
 m=1
 value=1f}
-C {devices/lab_pin.sym} 150 70 0 0 {name=lw2 sig_type=std_logic lab=boost_top}
-C {devices/lab_pin.sym} 150 130 0 0 {name=lw102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 100 0 0 {name=Cw3
+C {devices/lab_pin.sym} 150 370 0 0 {name=lw2 sig_type=std_logic lab=boost_top}
+C {devices/lab_pin.sym} 150 430 0 0 {name=lw102 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 300 400 0 0 {name=Cw3
 m=1
 value=1f}
-C {devices/lab_pin.sym} 300 70 0 0 {name=lw3 sig_type=std_logic lab=boost_bot}
-C {devices/lab_pin.sym} 300 130 0 0 {name=lw103 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 450 100 0 0 {name=Cw4
+C {devices/lab_pin.sym} 300 370 0 0 {name=lw3 sig_type=std_logic lab=boost_bot}
+C {devices/lab_pin.sym} 300 430 0 0 {name=lw103 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 450 400 0 0 {name=Cw4
 m=1
 value=0.5f}
-C {devices/lab_pin.sym} 450 70 0 0 {name=lw4 sig_type=std_logic lab=gate_ctl}
-C {devices/lab_pin.sym} 450 130 0 0 {name=lw104 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 100 0 0 {name=Cw5
+C {devices/lab_pin.sym} 450 370 0 0 {name=lw4 sig_type=std_logic lab=gate_ctl}
+C {devices/lab_pin.sym} 450 430 0 0 {name=lw104 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 400 0 0 {name=Cw5
 m=1
 value=1f}
-C {devices/lab_pin.sym} 600 70 0 0 {name=lw5 sig_type=std_logic lab=sample_b}
-C {devices/lab_pin.sym} 600 130 0 0 {name=lw105 sig_type=std_logic lab=vss}
-T {Cw1 to Cw5 are estimated wire loads, to drop once the block is drawn.} 0 170 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 600 370 0 0 {name=lw5 sig_type=std_logic lab=sample_b}
+C {devices/lab_pin.sym} 600 430 0 0 {name=lw105 sig_type=std_logic lab=vss}
+T {Cw1 to Cw5 are estimated wire loads, to drop once the block is drawn.} 0 470 0 0 0.25 0.25 {}
