@@ -1,6 +1,10 @@
 # Sampling switch, DAC and drivers
 
-Each side samples the input onto the top plate of its DAC through a bootstrapped NMOS switch in the style of Abo and Gray. While sample is low, MCHGTOP and MCHGBOT hold the boost capacitor CBOOST (a 12 um by 12 um kit MIM, about 300 fF) across vdd, so it is charged by a static path and the first conversion after reset finds it full. When sample rises, MKICK starts the turn-on, MCTLUP and MTOP lift the switch gate to vin plus the boost voltage, and MBOT ties the capacitor's bottom plate to vin. When sample falls, MDIS2 and its cascode MDIS1 pull the gate to vss. MSW itself is 2.2/0.15 um, a trade between on-resistance and charge injection (doc/failures/sampling-charge-injection.md).
+Each side samples the input onto the top plate of its DAC through a bootstrapped NMOS switch in the style of Abo and Gray. While sample is low, MCHGTOP and MCHGBOT hold the boost capacitor CBOOST (a 12 um by 12 um kit MIM, about 300 fF) across vdd, so it is charged by a static path and the first conversion after reset finds it full. MSW itself is 2.2/0.15 um, a trade between on-resistance and charge injection (doc/failures/sampling-charge-injection.md).
+
+When sample rises, MKICK pulls gate_ctl to boost_bot, MTOP connects the gate to the top of CBOOST, and the gate rises to about vdd while MCHGBOT still holds boost_bot at vss. One inverter later MCHGBOT lets go, and MBOT (0.42/4 um, weak on purpose) charges boost_bot and the 250 fF MIM CBOT on it up to vin. The gate follows at boost_bot plus the boost voltage. This ramp takes tens of nanoseconds, so the top plate keeps up with the input and MSW never sees more than vdd from gate to drain. For example, closing from a held 0 V onto 1.2 V at tt, the gate first sits near 1.8 V with MSW already conducting, and reaches 3.0 V only once the plate is close to 1.2 V.
+
+When sample falls, MLIFT lifts gate_ctl, which turns MTOP off and MDIS on, and MDIS discharges the gate into boost_bot rather than into vss. MCHGBOT then grounds boost_bot, and the gate follows it down. No device stands between the bootstrapped gate and vss, so no cascode is needed. MKICK and MLIFT are driven from the switch's own buffer (sample_i), and small MIMs on the logic nodes slow their edges, which keeps the coupling onto gate_ctl small.
 
 The DAC is 1024 units of sky130_fd_pr__cap_mim_m3_1 (1 um by 1 um, about 2.65 fF) a side. Bit k has 2^k units, and one dummy unit has its bottom plate on vss. It never switches, so its level does not enter the residue. xschem/cdac.py types out the array with every unit as its own instance, so each unit takes its own mismatch draw, and adds estimated wire loads of 110 fF on the top plate (about 4 % of the array) and 5 fF plus 0.25 fF a unit on each bottom plate.
 
@@ -8,20 +12,28 @@ Each bit of cdac_driver is an inverter from vdd followed by an output inverter f
 
 ## Results (schematic)
 
-The first three rows come from `signoff sim signoff/kotrel.toml sampler --corner C` (benches/sampler.sp, one side tracking a 1.2 V input, the top of the range where the switch is weakest). The others come from scratch decks run while sizing, which are not kept.
+Every figure below is from the schematic. Each row names its run, in which C is the corner.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Boost voltage at the first sampling edge after power-up, V | 1.80 | 1.50 | 1.98 |
-| Track error at the sampling instant, LSB | 0.00015 | 0.00008 | 0.0013 |
-| Hold droop over 1.8 us, LSB | 0.0009 | 0.0004 | 0.012 |
-| Bit 9 settling to 1/4 LSB from the logic edge, ns | 5.4 | 9.8 | 3.6 |
-| Switch resistance, 0 V to 1.2 V input, Ohm | | 598 to 835 | |
-| Off leakage at 0 V or 1.2 V, pA | | | 34 or less |
-| Third harmonic of the held pedestal, -1 dBFS sine, dB | -80 | -70.7 | -72.5 |
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Boost voltage at the first sampling edge after power-up, V | 1.80 | 1.50 | 1.98 | `signoff sim signoff/kotrel.toml sampler --corner C` |
+| Track error at the sampling instant, LSB | 0.00002 | 0.000007 | 0.00007 | the same |
+| Hold droop over 1.8 us, LSB | 0.0004 | 0.0004 | 0.012 | the same |
+| Bit 9 settling to 1/4 LSB from the logic edge, ns | 5.4 | 9.8 | 3.6 | the same |
+| Peak device voltage (max_stress_v), V | 1.846 | 1.598 | 2.033 | the same |
+| The same with vdd at 1.98 V, V | 2.028 | 2.021 | 2.033 | `--at vdd=1.98` added |
+| Third harmonic of the held pedestal (hd3_db), -1 dBFS, dB | -87.0 | -104.8 | -99.5 | `signoff sim signoff/kotrel.toml track_hold --corner C` |
+| Fifth harmonic (hd5_db), dB | -97.7 | -106.4 | -93.3 | the same |
+| Off leakage at 0 V or 1.2 V, pA | | | 31 | from the ff_hot droop on 2.0 pF |
 
-The third harmonic is fitted from the held pedestal at 13 DC input levels, taking the differential odd part for a -1 dBFS sine. At ss_cold it uses the whole 70 dB distortion allowance of the plan, and it barely moves with the switch width. A dummy half-size switch for charge cancellation is the next step if the model bench's hd3_db confirms it.
+With vdd at 1.5 V and the ff models (`signoff sim signoff/kotrel.toml sampler --corner ff_hot --at vdd=1.5`) the peak is 1.545 V. The whole ADC at ss_cold (`signoff sim signoff/kotrel.toml adc --corner ss_cold`) reads code_error_lsb = 0.498 with this switch. The switch resistance (598 Ohm to 835 Ohm at ss_cold over the range) comes from sizing runs of the first switch with the same MSW and boost capacitor, and is not measured again.
 
-Note that the plan asks that no device see more than vdd at 1.98 V. In steady state none does, but at the sample edges the switch, the charge PMOS and the discharge cascode see peaks of 2.005 V with the ff_hot models and up to 2.065 V with the tt and ss models at 1.98 V, each for less than a nanosecond. This is open and is listed in signoff/pending.
+The sampler bench tracks a 1.2 V input, the top of the range where the switch is weakest, then holds for 1.8 us while the source steps to 0 V. Two short tracks follow for the stress peak: the switch closes from a held 1.2 V onto 0 V, and from a held 0 V onto 1.2 V. max_stress_v is the largest drain-source, gate-source or gate-drain voltage of any device of the switch over the run, and stress_headroom_v is vdd less that peak.
 
-The pedestal needs `.option reltol=1e-5` in benches/sampler.sp, because at the default tolerance ngspice moved it by 2 mV with the time step (doc/failures/sampling-injection-tolerance.md).
+The track-and-hold bench holds 15 DC levels over 0.6 V +- 0.535 V, each after 577 ns of tracking, and benches/track_hold.py fits the held curve of one side with a fifth-order polynomial. Each side holds y(0.6 + u) and the other y(0.6 - u), so the differential output for a differential input x = 2u is d(x) = gain x + c3 x^3 + c5 x^5. The bench prints gain, c3_per_v2 and c5_per_v4 (x in volts) for the model, the harmonic amplitudes h1_v, h3_v and h5_v of d for a -1 dBFS sine, hd3_db and hd5_db, and the pedestal range.
+
+The first switch read -74.4 dB at tt, -78.6 dB at ss_cold and -72.1 dB at ff_hot on the same bench. The cure was the weak MBOT, which no longer draws vin down while the switch turns off (doc/failures/sampling-track-hold-distortion.md).
+
+The peak device voltage is still above vdd by 40 mV to 55 mV at the edges, and by 98 mV at ss_cold, where MCHGBOT pulls boost_bot down faster than MDIS brings the gate after it. It was 0.36 V to 0.59 V over with the first switch (doc/failures/sampling-overstress.md). This is open and is listed in signoff/pending.
+
+Both benches need `.option reltol=1e-5`, because at the default tolerance ngspice moved the pedestal by 2 mV with the time step (doc/failures/sampling-injection-tolerance.md).
