@@ -2,7 +2,7 @@
 
 Each side samples the input onto the top plate of its DAC through a bootstrapped NMOS switch in the style of Abo and Gray. While sample is low, MCHGTOP and MCHGBOT hold the boost capacitor CBOOST (a 12 um by 12 um kit MIM, about 300 fF) across vdd, so it is charged by a static path and the first conversion after reset finds it full. MSW itself is 2.2/0.15 um, a trade between on-resistance and charge injection (doc/failures/sampling-charge-injection.md).
 
-When sample rises, MKICK pulls gate_ctl to boost_bot, MTOP connects the gate to the top of CBOOST, and the gate rises to about vdd while MCHGBOT still holds boost_bot at vss. One inverter later MCHGBOT lets go, and MBOT (0.42/4 um, weak on purpose) charges boost_bot and the 250 fF MIM CBOT on it up to vin. The gate follows at boost_bot plus the boost voltage. This ramp takes tens of nanoseconds, so the top plate keeps up with the input and MSW never sees more than vdd from gate to drain. For example, closing from a held 0 V onto 1.2 V at tt, the gate first sits near 1.8 V with MSW already conducting, and reaches 3.0 V only once the plate is close to 1.2 V.
+When sample rises, MKICK pulls gate_ctl to boost_bot, MTOP connects the gate to the top of CBOOST, and the gate rises to about vdd while MCHGBOT still holds boost_bot at vss. One inverter later MCHGBOT lets go, and MBOT (0.42/4 um, weak on purpose) charges boost_bot and the 250 fF MIM CBOT on it up to vin. The gate follows at boost_bot plus the boost voltage. This ramp takes tens of nanoseconds, so the top plate keeps up with the input and MSW never sees more than vdd from gate to drain. For example, closing from a held 0 V onto 1.2 V with the tt models at 1.98 V, the gate first rises to about 1.9 V with MSW already conducting, and reaches 3.0 V some 60 ns later, when the plate is within 1 mV of 1.2 V.
 
 When sample falls, MLIFT lifts gate_ctl, which turns MTOP off and MDIS on, and MDIS discharges the gate into boost_bot rather than into vss. MCHGBOT then grounds boost_bot, and the gate follows it down. No device stands between the bootstrapped gate and vss, so no cascode is needed. MKICK and MLIFT are driven from the switch's own buffer (sample_i), and small MIMs on the logic nodes slow their edges, which keeps the coupling onto gate_ctl small.
 
