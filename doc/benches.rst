@@ -40,8 +40,19 @@ ngspice run uses one thread, and no bench reads another bench's results.
    * - sampler
      - deck, design only
      - benches/sampler.sp runs one side (switch, DAC array and drivers) and
-       prints the track error, the hold droop, bit 9's settling time and the
-       boost voltage at the first sampling edge. No row uses it.
+       prints the track error, the hold droop, bit 9's settling time, the
+       boost voltage at the first sampling edge, and max_stress_v, the peak
+       drain-source, gate-source or gate-drain voltage of any device of the
+       switch over the whole run, which the plan holds to vdd. Two short
+       tracks close the switch from 1.2 V onto 0 V and back to reach the
+       worst edges. No row uses it.
+   * - track_hold
+     - deck, design only
+     - benches/track_hold.sp holds 15 DC levels across a -1 dBFS sine, each
+       tracked for 577 ns as in a conversion, and benches/track_hold.py fits
+       the odd part of the held transfer curve. It prints the model's terms
+       (gain, c3_per_v2, c5_per_v4) and hd3_db and hd5_db. No row uses it. The model
+       bench will take the same terms.
    * - comparator_noise
      - deck, design only
      - benches/comparator_noise.sp prints the comparator's input-referred
