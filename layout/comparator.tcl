@@ -108,19 +108,20 @@ set t_tail1 2.9
 set t_first_n 3.6
 set t_inp 5.0
 set t_inn 5.7
-set rail1 6.7
-set row_b 7.9
-set u_latch(p) 10.1
-set u_tail2 10.8
-set u_latch(n) 11.5
-set u_clk 12.9
-set u_clk_b 13.6
-set row_c 15.2
-set rail2 16.75
+set row_p 6.7
+set rail1 8.2
+set row_b 9.4
+set u_latch(p) 11.6
+set u_tail2 12.3
+set u_latch(n) 13.0
+set u_clk 14.4
+set u_clk_b 15.1
+set row_c 16.7
+set rail2 18.25
 
 # vss shields: first_p and first_n, and latch_p and latch_n, each see one shield and the common
 # tail track beside them
-set shields {1.5 4.3 9.4 12.2}
+set shields {1.5 4.3 10.9 13.7}
 set left -13.2
 set right 11.2
 set stub_top [expr {$t_first_n + 0.185}]
@@ -189,6 +190,29 @@ m2h $t_first_n 2.495 2.95
 tap p -7.6 7.6 $rail0
 tap p $left $right $rail1
 
+# Precharge MP1 and MP2 in an n-well island just above the pair, their drains on the risers, so
+# first_p and first_n end at the MR gates of the next row. vdd comes down on metal2 at both edges
+# and across on metal3.
+set pad_p [expr {$row_p + [pad_y p 0.42]}]
+foreach s {-1 1} {
+    set x [expr {$s*2.73}]
+    device pfet_01v8 0.42 0.15 $x $row_p
+    via1 [expr {$s*2.95}] $row_p
+    m1h $row_p [expr {$s*2.51}] [expr {$s*1.5}]
+    m1h $pad_p $x 0
+    set xv [expr {$s*1.2}]
+    via1 $xv $row_p
+    via2 $xv $row_p
+    set xe [expr {$s*11.0}]
+    via2 $xe $row_p
+    m2v $xe $row_p $rail2
+    via1 $xe $rail2
+}
+via1 0 $pad_p x
+m3h $row_p -11.0 11.0
+r nwell -3.5 [expr {$row_p - 0.6}] 3.5 [expr {$pad_p + 0.35}]
+tap n -1.5 1.5 $row_p
+
 # Second stage, buffers and precharge, one half per side: s = -1 is the p side
 proc half {s side other} {
     global row_b row_c rail1 rail2 u_latch u_tail2 u_clk u_clk_b t_first_p
@@ -215,32 +239,20 @@ proc half {s side other} {
     via1 $xj $u_latch($other) x
     via2 $xj $u_latch($other)
 
-    # k2: MR (first stage to latch) and MP (precharge of the first-stage node)
+    # k2: MR, first stage to latch
     set x [expr {$s*4.2}]
     device nfet_01v8 0.84 0.3 $x $row_b
     set pr [expr {$row_b + [pad_y n 0.84]}]
     set xr [expr {$s*2.95}]
     m1h $pr $x $xr
     via1 $xr $pr x
-    m2v $xr $t_first_p $u_tail2
+    m2v $xr $t_first_p [expr {$pr + 0.16}]
     set xd [expr {$x + $s*0.295}]
     via1 $xd [expr {$row_b + 0.26}]
     m2v $xd [expr {$row_b + 0.26}] [expr {max($u_latch(p), $u_latch(n)) + 0.185}]
     via2 $xd $u_latch($side)
     m1v [expr {$x - $s*0.295}] $rail1 [expr {$row_b - 0.42}]
 
-    device pfet_01v8 0.42 0.15 $x $row_c 1
-    set pp [expr {$row_c - [pad_y p 0.42]}]
-    set xd [expr {$x - $s*0.22}]
-    via1 $xd [expr {$row_c - 0.05}]
-    m2v $xd $u_tail2 [expr {$row_c - 0.05}]
-    m2h $u_tail2 $xr $xd
-    m1v [expr {$x + $s*0.22}] [expr {$row_c + 0.21}] $rail2
-    set xj [expr {$x + $s*0.65}]
-    m1h $pp $x $xj
-    via1 $xj $pp x
-    m2v $xj $u_clk $pp
-    via2 $xj $u_clk
 
     # k3: one half of MT2, the second-stage tail
     set x [expr {$s*6.4}]
