@@ -116,8 +116,8 @@ set u_tail2 12.3
 set u_latch(n) 13.0
 set u_clk 14.4
 set u_clk_b 15.1
-set row_c 17.2
-set rail2 19.25
+set row_c 16.7
+set rail2 18.25
 
 # vss shields: first_p and first_n, and latch_p and latch_n, each see one shield and the common
 # tail track beside them
@@ -127,28 +127,28 @@ set right 11.2
 set stub_top [expr {$t_first_n + 0.185}]
 
 # Input pair, common centroid A B B A with a dummy at each end, and the tail MT on the axis.
-# The pair is lvt, 0.9/0.9 um a finger, so two fingers make each 1.8/0.9 um device.
-set pad_a [expr {$row_a + [pad_y n 0.9]}]
+# The pair is lvt, 1/0.9 um a finger, so two fingers make each 2/0.9 um device.
+set pad_a [expr {$row_a + [pad_y n 1]}]
 foreach s {-1 1} {
     # dummies: gate, source and drain on vss
     set x [expr {$s*6.0}]
-    device nfet_01v8_lvt 0.9 0.9 $x $row_a
-    m1v [expr {$x - 0.595}] $rail0 [expr {$row_a + 0.45}]
-    m1v [expr {$x + 0.595}] $rail0 [expr {$row_a + 0.45}]
+    device nfet_01v8_lvt 1 0.9 $x $row_a
+    m1v [expr {$x - 0.595}] $rail0 [expr {$row_a + 0.5}]
+    m1v [expr {$x + 0.595}] $rail0 [expr {$row_a + 0.5}]
     m1h $pad_a $x [expr {$x + $s*1.095}]
     m1v [expr {$x + $s*0.98}] $rail0 [expr {$pad_a + 0.115}]
 
     # A fingers (M1) and B fingers (M2). Every first_p drain faces a first_n drain across the
     # gap between A and B, so both nodes see the same neighbours; the sources face outwards.
     foreach {x drain gate dir} [list [expr {$s*4.0}] first_p inp -1 [expr {$s*1.9}] first_n inn 1] {
-        device nfet_01v8_lvt 0.9 0.9 $x $row_a
+        device nfet_01v8_lvt 1 0.9 $x $row_a
         set xd [expr {$x + $dir*$s*0.595}]
         set xs [expr {$x - $dir*$s*0.595}]
-        via1 $xd [expr {$row_a + 0.29}]
-        m2v $xd [expr {$row_a + 0.29}] $stub_top
+        via1 $xd [expr {$row_a + 0.34}]
+        m2v $xd [expr {$row_a + 0.34}] $stub_top
         via2 $xd [set ::t_$drain]
-        via1 $xs [expr {$row_a + 0.29}]
-        m2v $xs [expr {$row_a + 0.29}] $stub_top
+        via1 $xs [expr {$row_a + 0.34}]
+        m2v $xs [expr {$row_a + 0.34}] $stub_top
         via2 $xs $t_tail1
         via1 $x $pad_a x
         m2v $x $pad_a [set ::t_$gate]
@@ -241,28 +241,27 @@ proc half {s side other} {
 
     # k2: MR, first stage to latch
     set x [expr {$s*4.2}]
-    device nfet_01v8 0.42 0.3 $x $row_b
-    set pr [expr {$row_b + [pad_y n 0.42]}]
+    device nfet_01v8 0.84 0.3 $x $row_b
+    set pr [expr {$row_b + [pad_y n 0.84]}]
     set xr [expr {$s*2.95}]
     m1h $pr $x $xr
     via1 $xr $pr x
     m2v $xr $t_first_p [expr {$pr + 0.16}]
     set xd [expr {$x + $s*0.295}]
-    via1 $xd [expr {$row_b + 0.05}]
-    m2v $xd [expr {$row_b + 0.05}] [expr {max($u_latch(p), $u_latch(n)) + 0.185}]
+    via1 $xd [expr {$row_b + 0.26}]
+    m2v $xd [expr {$row_b + 0.26}] [expr {max($u_latch(p), $u_latch(n)) + 0.185}]
     via2 $xd $u_latch($side)
-    m1v [expr {$x - $s*0.295}] $rail1 [expr {$row_b - 0.21}]
+    m1v [expr {$x - $s*0.295}] $rail1 [expr {$row_b - 0.42}]
 
 
     # k3: one half of MT2, the second-stage tail
     set x [expr {$s*6.4}]
-    device pfet_01v8 2 0.15 $x $row_c 1
-    set pc [expr {$row_c - [pad_y p 2]}]
+    device pfet_01v8 1 0.15 $x $row_c 1
     set xd [expr {$x - $s*0.22}]
     via1 $xd [expr {$row_c - 0.34}]
     m2v $xd [expr {min($u_latch(p), $u_latch(n)) - 0.185}] [expr {$row_c - 0.34}]
     via2 $xd $u_tail2
-    m1v [expr {$x + $s*0.22}] [expr {$row_c + 1.0}] $rail2
+    m1v [expr {$x + $s*0.22}] [expr {$row_c + 0.5}] $rail2
     set xj [expr {$x + $s*0.65}]
     m1h $pc $x $xj
     via1 $xj $pc x

@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 620 -870 0 1 {name=l15 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 620 -900 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {precharge, minimum width to keep the first-stage load small} 540 -855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -700 0 0 {name=M1
-W=1.8
+W=2
 L=0.9
 nf=1
 mult=1
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 280 -700 0 0 {name=l18 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 320 -670 0 1 {name=l19 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -700 0 0 {name=M2
-W=1.8
+W=2
 L=0.9
 nf=1
 mult=1
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 620 -730 0 1 {name=l21 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 620 -670 0 1 {name=l23 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 620 -700 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {lvt pair, 1.62 um2, narrow so its drains add little to the first-stage load} 540 -655 0 0 0.2 0.2 {}
+T {lvt pair, 1.8 um2, narrow so its drains add little to the first-stage load} 540 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -500 0 0 {name=MT
 W=0.42
 L=0.8
@@ -143,9 +143,8 @@ C {devices/lab_pin.sym} 430 -500 0 0 {name=l26 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 470 -470 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 -500 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {weak tail: 32 mV drop at ss_cold, and at ff_hot it limits the current, which keeps the noise within 0.54 to 0.64 mV over corners} 390 -455 0 0 0.2 0.2 {}
-T {strong second-stage tail: the latch fires sooner at high vdd, which narrows the noise spread over supply} 940 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -900 0 0 {name=MT2
-W=4
+W=2
 L=0.15
 nf=1
 mult=1
@@ -235,7 +234,7 @@ C {devices/lab_pin.sym} 1280 -500 0 0 {name=l46 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 1320 -470 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MR1
-W=0.42
+W=0.84
 L=0.3
 nf=1
 mult=1
@@ -253,7 +252,7 @@ C {devices/lab_pin.sym} 980 -300 0 0 {name=l50 sig_type=std_logic lab=first_p}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MR2
-W=0.42
+W=0.84
 L=0.3
 nf=1
 mult=1
@@ -270,7 +269,7 @@ C {devices/lab_pin.sym} 1320 -330 0 1 {name=l53 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l54 sig_type=std_logic lab=first_n}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {2x minimum area: at minimum size their mismatch set most of the offset, and a larger gate loads the first stage} 1240 -255 0 0 0.2 0.2 {}
+T {4x minimum area: at minimum size their mismatch set most of the offset} 1240 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -900 0 0 {name=MB1
 W=0.42
 L=0.15
