@@ -27,7 +27,7 @@ Both cells are drawn by layout/comparator.tcl, which places the kit's generated 
 
 ![comparator](layout/comparator.png)
 
-The comparator has three rows. The bottom row holds the input pair as four lvt fingers of 1/0.9 um in the order A B B A (A is M1, B is M2), with an lvt dummy tied to vss at each end and the tail MT on the axis. Every first_p drain faces a first_n drain across the gap between an A and a B finger, and the sources face outwards. The middle row holds the second-stage n devices and the buffers, and the top row, in the n well, the p devices, with MT2 split into two 1 um halves. Every stage is drawn by one procedure for the p side and again with x negated for the n side, so the two halves are mirror images. first_p and first_n run on tracks of equal length on either side of the tail1 track, with a vss shield on their outer side, and their risers to the second stage are the same length. latch_p and latch_n are arranged the same way around tail2. The clock inverter MI1/MI2 is the only device without a mirror image and sits at the left end. Substrate taps run under both vss rails and the n-well tap under the vdd rail. All ports and the nets that the benches probe (first_p, first_n, tail1, latch_p, latch_n, tail2, clk_b, latch_pb, latch_nb) are labelled in the top cell.
+The comparator has three rows. The bottom row holds the input pair as four lvt fingers of 1/0.9 um in the order A B B A (A is M1, B is M2), with an lvt dummy tied to vss at each end and the tail MT on the axis. Every first_p drain faces a first_n drain across the gap between an A and a B finger, and the sources face outwards. Just above the pair's tracks, MP1 and MP2 sit in a small n-well island with its own tap, their drains on the risers that carry first_p and first_n up to the MR gates, so the first-stage nodes go no higher than the middle row. vdd reaches the island on metal2 at both edges of the cell and across on metal3. The middle row holds the second-stage n devices and the buffers, and the top row, in the n well, the other p devices, with MT2 split into two 1 um halves. Every stage is drawn by one procedure for the p side and again with x negated for the n side, so the two halves are mirror images. first_p and first_n run on tracks of equal length on either side of the tail1 track, with a vss shield on their outer side, and their risers to the second stage are the same length. latch_p and latch_n are arranged the same way around tail2. The clock inverter MI1/MI2 is the only device without a mirror image and sits at the left end. Substrate taps run under both vss rails and the n-well tap under the vdd rail. All ports and the nets that the benches probe (first_p, first_n, tail1, latch_p, latch_n, tail2, clk_b, latch_pb, latch_nb) are labelled in the top cell.
 
 ![SR latch](layout/sr_latch.png)
 
@@ -37,32 +37,32 @@ The pictures are drawn from the GDS by doc/layout/plot.py (`make layout-png`). s
 
 ## Results, schematic and extracted
 
-Every figure below comes from the command named in its row, run once with `--schematic` (the xschem netlist, which carries no wiring) and once without (the netlist that signoff extracts from the layout). The noise figures are .noise estimates.
+Every figure below comes from the command named in its row, run once with `--schematic` (the xschem netlist, which carries no wiring) and once without (the netlist that signoff extracts from the layout). The noise figures are .noise estimates. The extracted noise, T and tail drop come from the ten-case run `signoff sim benches/crossings.toml comparator_noise --corner tt,ss_cold,ff_hot,ff_hot_low,ss_hot,ff_cold,ss_cold_clow,ff_hot_chigh,sf_cold,fs_cold --samples 0 -j 3`, whose three corners are those of signoff/kotrel.toml.
 
 | Figure | Command | ss_cold schematic | ss_cold extracted | tt schematic | tt extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
-| Worst decision delay, 40 samples, ns | `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | 3.20 | 6.41 | | | | |
-| Worst decision delay, no mismatch, ns | `signoff sim signoff/kotrel.toml decision --corner tt,ss_cold,ff_hot --samples 0 -j 3` | 2.98 | 5.99 | 2.11 | 4.10 | 1.66 | 3.08 |
-| Offset sigma, 40 samples, mV | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 3` | | | 5.74 | 6.71 | | |
-| Offset with no mismatch, mV | `signoff sim signoff/kotrel.toml offset --corner tt,ss_cold,ff_hot --samples 0 -j 3` | -0.024 | -0.024 | -0.024 | 0.024 | -0.024 | 0.024 |
-| Noise, mV rms | `signoff sim signoff/kotrel.toml comparator_noise --corner tt,ss_cold,ff_hot -j 3` | 0.558 | 0.417 | 0.590 | 0.441 | 0.662 | 0.495 |
-| Integration time T, ns | the same | 2.62 | 5.25 | 1.96 | 3.71 | 1.56 | 2.83 |
+| Worst decision delay, 40 samples, ns | `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | 3.20 | 5.95 | | | | |
+| Worst decision delay, no mismatch, ns | `signoff sim signoff/kotrel.toml decision --corner tt,ss_cold,ff_hot --samples 0 -j 3` | 2.98 | 5.44 | 2.11 | 3.72 | 1.66 | 2.79 |
+| Offset sigma, 40 samples, mV | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 3` | | | 5.74 | 6.43 | | |
+| Offset with no mismatch, mV | `signoff sim signoff/kotrel.toml offset --corner tt,ss_cold,ff_hot --samples 0 -j 3` | -0.024 | -0.024 | -0.024 | -0.024 | -0.024 | -0.024 |
+| Noise, mV rms | `signoff sim signoff/kotrel.toml comparator_noise --corner tt,ss_cold,ff_hot -j 3` | 0.558 | 0.442 | 0.590 | 0.466 | 0.662 | 0.522 |
+| Integration time T, ns | the same | 2.62 | 4.69 | 1.96 | 3.32 | 1.56 | 2.54 |
 | Tail drop at mid-integration, mV | the same | 32 | 28 | 43 | 39 | 60 | 57 |
-| Comparator power at 4 MHz decisions, uW | the offset run with no mismatch | 1.13 | 2.35 | 2.13 | 4.42 | 2.96 | 5.49 |
-| Latch power, one toggle in the measured cycle, uW | the same | 0.045 | 0.080 | 0.080 | 0.117 | 0.113 | 0.170 |
+| Comparator power at 4 MHz decisions, uW | the offset run with no mismatch | 1.13 | 2.10 | 2.13 | 3.95 | 2.96 | 4.92 |
+| Latch power, one toggle in the measured cycle, uW | the same | 0.045 | 0.078 | 0.080 | 0.117 | 0.113 | 0.181 |
 
-`signoff run signoff/comparator.toml` judges the same decision on the extracted cells with its own row and reads 4.10, 6.01 and 3.07 ns at tt, ss_cold and ff_hot (SIGNOFF PASS). The offset with no mismatch is found by bisection to 0.05 mV, so 0.024 mV either way is the resolution, and the layout adds no systematic offset that the bench can see. The 40-sample sigma differs by more than the two netlists explain, because each finger of the drawn pair draws its own mismatch and the draws are not those of the schematic. With 40 samples a sigma is known to about 11 %.
+`signoff run signoff/comparator.toml` judges the same decision on the extracted cells with its own row and reads 5.49 ns at ss_cold, its worst, and 2.67 ns at its best (SIGNOFF PASS). The offset with no mismatch is found by bisection to 0.05 mV, so 0.024 mV either way is the resolution, and the layout adds no systematic offset that the bench can see. The 40-sample sigma differs by more than the two netlists explain, because each finger of the drawn pair draws its own mismatch and the draws are not those of the schematic. With 40 samples a sigma is known to about 11 %.
 
 The extracted wiring capacitance, the same netlist at every corner, is summed from build/extracted/comparator.spice (`signoff extract signoff/comparator.toml`, then `python3 layout/node_cap.py build/extracted/comparator.spice first_p first_n latch_p latch_n`). It counts every capacitor on the net, to ground and to other nets, and leaves out the junctions, which the device models add.
 
 | Net | Extracted wiring, fF |
 |---|---|
-| first_p | 5.55 |
-| first_n | 5.54 |
-| latch_p | 7.79 |
-| latch_n | 7.82 |
+| first_p | 4.83 |
+| first_n | 4.81 |
+| latch_p | 7.67 |
+| latch_n | 7.70 |
 
-That is ten times the 0.5 fF that the schematic used to carry as an estimate, and it is why the extracted comparator is slower, uses twice the power and is quieter. The noise is now below the 0.5 mV floor of the noise budget at every corner, which is an open item (doc/failures/layout-first-stage-load.md). The delay stays far inside the 20 ns row. The delay runs from cmp_clk at 50 % to q at 50 %, 1 mV beyond each sample's own offset in both signs. Kickback on the 2.7 pF inputs, read from a scratch copy of the decision deck on the schematic at ss_cold (sample 5), is 0.36 mV common mode and 24 uV differential during a decision, far below the 1 mV that the decision bench resolves.
+That is about ten times the 0.5 fF that the schematic used to carry as an estimate, and it is why the extracted comparator is slower, uses nearly twice the power and is quieter. Moving MP1 and MP2 next to the pair took only 0.7 fF off the first-stage nodes, because most of their wiring is in the pair's own row. The noise is below the 0.5 mV floor of the noise budget at tt and ss_cold, and at six of the ten cases of the crossings run, which is an open item (doc/failures/layout-first-stage-load.md). The delay stays far inside the 20 ns row. The delay runs from cmp_clk at 50 % to q at 50 %, 1 mV beyond each sample's own offset in both signs. Kickback on the 2.7 pF inputs, read from a scratch copy of the decision deck on the schematic at ss_cold (sample 5), is 0.36 mV common mode and 24 uV differential during a decision, far below the 1 mV that the decision bench resolves.
 
 ## SR latch
 
