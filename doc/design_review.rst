@@ -101,8 +101,12 @@ where that run does not exist yet.
      - medium
      - Faults are chosen after sizing, from the computed sensitivity, so that
        each misses its row by a clear margin.
-     - The faults check of signoff run, once the faults are planted
-       (pending).
+     - The faults check of signoff run. fault_circuit_bench (the input pair
+       typed as the regular nfet in the comparator's schematic and layout
+       script alike) reads 24.9 ns in the decision row at ss_cold, whose
+       limit is 20 ns, and fault_layout (a via left out of the layout
+       script) fails LVS of signoff/comparator.toml. The model fault and the
+       logic fault come with the model and the logic bench (pending).
    * - R10
      - The tracking estimate used 2.8 pF, but the array at ss_cold's high
        capacitance is 3.54 pF, so the time constant is up to 7.4 ns.
