@@ -65,7 +65,8 @@ xbuffer1 low_a 0 0 vlogic vlogic in[1] sky130_fd_sc_hd__buf_2
 set num_threads=1
 save v(top) v(vin) v(source) v(sample) v(sample_source) v(bit9_source) v(bit0_source)
 + v(xswitch.boost_top) v(xswitch.boost_bot) v(xswitch.gate) v(xswitch.gate_ctl)
-+ v(xswitch.sample_b) v(xswitch.sample_i) v(xswitch.hold) v(bot[9]) v(bot[0]) v(vdd)
++ v(xswitch.sample_f) v(xswitch.sample_b0) v(xswitch.sample_b) v(xswitch.sample_i0) v(xswitch.sample_i)
++ v(xswitch.hold0) v(xswitch.hold) v(bot[9]) v(bot[0]) v(vdd)
 tran 0.1n 4.1u
 let lsb = 2.34e-3
 meas tran supply find v(vdd) at=3u
@@ -126,16 +127,17 @@ let bit0_step_lsb = (top_final0 - top_final)/lsb
 echo "bit0_step_lsb = $&bit0_step_lsb"
 
 * overstress: the peak over the whole run of drain to source, gate to source
-* and gate to drain of every device in the switch
+* and gate to drain of every device in the switch. Each logic inverter drives
+* its own node, which reaches the gates behind a kit resistor.
 define peak(a, b) vecmax(abs(a - b))
 define larger(a, b) a*(a ge b) + b*(b gt a)
 define device(d, g, s) larger(larger(peak(d, s), peak(g, s)), peak(g, d))
-let stress_mpinv = device(v(xswitch.sample_b), v(sample), v(vdd))
-let stress_mninv = device(v(xswitch.sample_b), v(sample), 0)
-let stress_mpbuf = device(v(xswitch.sample_i), v(xswitch.sample_b), v(vdd))
-let stress_mnbuf = device(v(xswitch.sample_i), v(xswitch.sample_b), 0)
-let stress_mph = device(v(xswitch.hold), v(xswitch.sample_i), v(vdd))
-let stress_mnh = device(v(xswitch.hold), v(xswitch.sample_i), 0)
+let stress_mpinv = device(v(xswitch.sample_b0), v(xswitch.sample_f), v(vdd))
+let stress_mninv = device(v(xswitch.sample_b0), v(xswitch.sample_f), 0)
+let stress_mpbuf = device(v(xswitch.sample_i0), v(xswitch.sample_b), v(vdd))
+let stress_mnbuf = device(v(xswitch.sample_i0), v(xswitch.sample_b), 0)
+let stress_mph = device(v(xswitch.hold0), v(xswitch.sample_i), v(vdd))
+let stress_mnh = device(v(xswitch.hold0), v(xswitch.sample_i), 0)
 let stress_mchgtop = device(v(vdd), v(xswitch.gate), v(xswitch.boost_top))
 let stress_mchgbot = device(v(xswitch.boost_bot), v(xswitch.hold), 0)
 let stress_mtop = device(v(xswitch.gate), v(xswitch.gate_ctl), v(xswitch.boost_top))
