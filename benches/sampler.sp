@@ -66,7 +66,7 @@ set num_threads=1
 save v(top) v(vin) v(source) v(sample) v(sample_source) v(bit9_source) v(bit0_source)
 + v(xswitch.boost_top) v(xswitch.boost_bot) v(xswitch.gate) v(xswitch.gate_ctl)
 + v(xswitch.sample_f) v(xswitch.sample_b0) v(xswitch.sample_b) v(xswitch.sample_i0) v(xswitch.sample_i)
-+ v(xswitch.hold0) v(xswitch.hold_s) v(xswitch.hold) v(bot[9]) v(bot[0]) v(vdd)
++ v(xswitch.hold0) v(xswitch.hold) v(bot[9]) v(bot[0]) v(vdd)
 tran 0.1n 4.1u
 let lsb = 2.34e-3
 meas tran supply find v(vdd) at=3u
@@ -137,8 +137,7 @@ let stress_mninv = device(v(xswitch.sample_b0), v(xswitch.sample_f), 0)
 let stress_mpbuf = device(v(xswitch.sample_i0), v(xswitch.sample_b), v(vdd))
 let stress_mnbuf = device(v(xswitch.sample_i0), v(xswitch.sample_b), 0)
 let stress_mph = device(v(xswitch.hold0), v(xswitch.sample_i), v(vdd))
-let stress_mnh = device(v(xswitch.hold0), v(xswitch.sample_i), v(xswitch.hold_s))
-let stress_mnhs = device(v(xswitch.hold_s), v(vdd), 0)
+let stress_mnh = device(v(xswitch.hold0), v(xswitch.sample_i), 0)
 let stress_mchgtop = device(v(vdd), v(xswitch.gate), v(xswitch.boost_top))
 let stress_mchgbot = device(v(xswitch.boost_bot), v(xswitch.hold), 0)
 let stress_mtop = device(v(xswitch.gate), v(xswitch.gate_ctl), v(xswitch.boost_top))
@@ -155,7 +154,6 @@ let max_stress_v = larger(max_stress_v, stress_mpbuf)
 let max_stress_v = larger(max_stress_v, stress_mnbuf)
 let max_stress_v = larger(max_stress_v, stress_mph)
 let max_stress_v = larger(max_stress_v, stress_mnh)
-let max_stress_v = larger(max_stress_v, stress_mnhs)
 let max_stress_v = larger(max_stress_v, stress_mchgtop)
 let max_stress_v = larger(max_stress_v, stress_mchgbot)
 let max_stress_v = larger(max_stress_v, stress_mtop)
@@ -166,7 +164,7 @@ let max_stress_v = larger(max_stress_v, stress_mdis)
 let max_stress_v = larger(max_stress_v, stress_mbot)
 let max_stress_v = larger(max_stress_v, stress_msw)
 echo "devices: MPINV $&stress_mpinv MNINV $&stress_mninv MPBUF $&stress_mpbuf MNBUF $&stress_mnbuf MPH $&stress_mph"
-echo "devices: MNH $&stress_mnh MNHS $&stress_mnhs MCHGTOP $&stress_mchgtop MCHGBOT $&stress_mchgbot MTOP $&stress_mtop MKICK $&stress_mkick"
+echo "devices: MNH $&stress_mnh MCHGTOP $&stress_mchgtop MCHGBOT $&stress_mchgbot MTOP $&stress_mtop MKICK $&stress_mkick"
 echo "devices: MCTLDN $&stress_mctldn MLIFT $&stress_mlift MDIS $&stress_mdis MBOT $&stress_mbot MSW $&stress_msw"
 echo "max_stress_v = $&max_stress_v"
 let stress_headroom_v = supply - max_stress_v

@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 20 -110 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -140 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPH
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -99,7 +99,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=sample_i}
-T {hold0 falls through MNHS, slowly, so MCHGBOT holds boost_bot until the gate has charged} 60 10 0 0 0.25 0.25 {}
+T {2 um up, 0.42/0.5 down: hold falls late, after the gate has charged} 60 10 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l19 sig_type=std_logic lab=hold0}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MNH
@@ -118,7 +118,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 110 0 0 {name=l21 sig_type=std_logic lab=hold0}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l22 sig_type=std_logic lab=sample_i}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l23 sig_type=std_logic lab=hold_s}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 140 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=CPIN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -590 0 0 {name=l25 sig_type=std_logic lab=sample_f}
@@ -378,26 +378,3 @@ C {devices/lab_pin.sym} 560 -30 0 0 {name=lrhold_p sig_type=std_logic lab=hold0}
 C {devices/lab_pin.sym} 560 30 0 0 {name=lrhold_m sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 540 0 0 0 {name=lrhold_b sig_type=std_logic lab=vss}
 T {about 59 kOhm: delays MCHGBOT on both edges} 600 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MNHS
-L=2
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l80 sig_type=std_logic lab=hold_s}
-C {devices/lab_pin.sym} -20 280 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 310 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 280 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {its gate is static, so the slow pull-down adds no coupling into hold0} 60 260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 140 0 0 {name=CHOLD0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 110 0 0 {name=l84 sig_type=std_logic lab=hold0}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {keeps hold0 off the rails while MNHS alone holds it low} 260 120 0 0 0.25 0.25 {}
