@@ -3,7 +3,7 @@ Kotrel track and hold: held pedestal against DC input level
 * at vref) and its drivers, fed from 1 kOhm. The source steps through 15 DC
 * levels spanning a -1 dBFS sine (0.6 V +- 0.535 V), and each level is
 * tracked for 577 ns, as in a conversion, and sampled by the logic's buffered edge. The held top
-* plate less the source, 20 ns after each sampling instant, goes to
+* plate less the source, 35 ns after each sampling instant, goes to
 * track_hold.txt for benches/track_hold.py to fit.
 
 .include ../build/xschem/bootstrap_switch.spice
@@ -69,7 +69,9 @@ echo "level_v held_v" > track_hold.txt
 let k = 0
 while k < 15
   let t_sample = 877.5n + k*700n
-  let t_held = t_sample + 20n
+  * the switch's edge filters open it up to 20 ns after the instant at
+  * the slow corners, so read just before the next level starts at 40 ns
+  let t_held = t_sample + 35n
   let source_level = 1e9
   let top_level = 1e9
   meas tran source_level find v(source) at=$&t_held
