@@ -13,3 +13,5 @@ Attempt 2 made MBOT 0.42/4 um, so the pull on vin during that fall is four times
 | ff_hot | -99.5 | -93.3 | -3.10 to -2.90 |
 
 These are from `signoff sim signoff/kotrel.toml track_hold --corner C` on the schematic. All three corners are within -76 dB, so the half-size dummy and the bulk that follows the input were not needed. Note that the bench scans DC levels, so an input-dependent sampling instant does not show up in it. Above about 0.8 V the switch is turned off by boost_bot falling rather than by MDIS, so the instant may move with the level, and a 20 kHz run should check it.
+
+The edge filters of the overstress fix open the switch up to about 18 ns after the sampling instant at ss_cold, so the bench now reads the held level 35 ns after the instant, just before the next level starts at 40 ns. Read at 20 ns, ss_cold gave -76.7 dB with a switch that was still partly on. With the filters the bench reads -89.1 dB at tt, -83.8 dB at ss_cold and -81.2 dB at ff_hot (`signoff sim signoff/kotrel.toml track_hold --corner tt,ss_cold,ff_hot -j 2`, schematic), and -78.9 dB at sf_cold, the worst crossing (`signoff sim benches/crossings.toml track_hold --corner ff_hot_low,ss_hot,ff_cold,ss_cold_clow,ff_hot_chigh,sf_cold,fs_cold --samples 0 -j 2`). The filters cost 15 dB at sf_cold against the first fix (-94.1 dB), so the margin to -76 dB is now 2.9 dB.
