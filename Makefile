@@ -92,10 +92,10 @@ crossings: build
 		--output doc/crossings.rst || status=1; \
 	exit $$status
 
-# Whole ADC at tt with three fixed-seed mismatch samples, outside CI (about 20 minutes on 3 cores).
+# Whole ADC at tt with three fixed-seed mismatch samples and one without, outside CI (about 10 minutes on 4 cores).
 # signoff sim exits 1 while model_agreement, a row of the same bench, has no model to read.
 mismatch: build
-	@status=0; signoff sim benches/mismatch.toml adc --corner tt -j 3 --out $(BUILD)/mismatch || status=1; \
+	@status=0; signoff sim benches/mismatch.toml adc --corner tt -j 4 --out $(BUILD)/mismatch || status=1; \
 	cat $(BUILD)/mismatch/spec/table.md; exit $$status
 
 clean:
