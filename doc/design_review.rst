@@ -114,6 +114,58 @@ where that run does not exist yet.
      - Text corrected. Tracking still settles in 78 time constants.
      - adc at ss_cold.
 
+Found during design
+-------------------
+
+These faults were not in the review. They turned up in the block benches and
+the layout, and are kept here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - At 1.98 V the first bootstrap switch put 2.34 V to 2.37 V across its
+       devices for under a nanosecond at the sample edges: the gate rose
+       before the top plate followed, the floating boost plate was pulled
+       below vss, and the discharge cascode met the full gate voltage.
+     - medium
+     - The gate now ramps through a weak MBOT and a MIM on boost_bot,
+       discharges into boost_bot, and every logic edge inside the switch is
+       filtered. The peak is 3 mV to 10 mV over vdd at the sign-off corners
+       and 29 mV at ss_cold_clow, from Miller kicks and a dip of boost_bot,
+       after three recorded attempts. Still open (switch_overstress).
+     - sampler at every corner and crossing (max_stress_v).
+   * - D2
+     - The held pedestal's third harmonic used the whole 70 dB distortion
+       allowance (the first switch read -72.1 dB at ff_hot on the
+       track-and-hold bench), which leaves the sndr row no margin.
+     - medium
+     - The weak MBOT no longer draws the input down while the switch turns
+       off. hd3 reads -81 dB to -89 dB at the sign-off corners and -78.9 dB
+       at sf_cold, the worst crossing. The input-dependent part of the
+       sampling instant grew to about 4 ns with the edge filters. The DC
+       benches cannot see that, and no transistor run at 20 kHz resolves
+       distortion at this level yet, so it stays a risk for the sndr row.
+     - track_hold at every corner and crossing (hd3_db, hd5_db).
+   * - D3
+     - The drawn comparator carries 4.8 fF of wiring on each first-stage
+       node, ten times the schematic's estimate, which takes its noise
+       estimate below the 0.5 mV dither floor at tt and ss_cold and at four
+       crossings.
+     - low
+     - The precharge devices moved next to the pair. Two resizings that
+       raised the noise broke the offset (19 mV sigma), so the sizes stay.
+       Still open (comparator_noise_floor). The noise row itself gains from
+       it. Only the near-synchronous datasheet figure loses dither.
+     - comparator_noise at every corner and crossing; the model bench once
+       written.
+
 The reviewers also found these parts sound: the 13-cycle sequence at
 400 kS/s, the glitch-free cmp_clk, the NOR latch on the double-tail's
 low-resting outputs, the constant 0.6 V common mode, top plates within 0 V to
