@@ -130,6 +130,11 @@ def read_bench(folder, bench, crossings):
         if not log.is_file():
             raise FileNotFoundError(f"{log} is missing")
         logs[name] = log.read_text(errors="replace")
+
+        # a bench's post script prints its own figures into post.log
+        post = log.with_name("post.log")
+        if post.is_file():
+            logs[name] += "\n" + post.read_text(errors="replace")
     return command, source.group(1), logs
 
 
@@ -200,7 +205,7 @@ def document(config, folders):
         figures = [figure for figure in FIGURES if figure.bench == bench]
         table, found = bench_table(bench, figures, crossings, logs)
         misses += [(bench,) + miss for miss in found]
-        lines += [bench, "-" * len(bench), "", f"``{command}``", "", f"Netlists: {source[0].lower()}{source[1:]}.", ""]
+        lines += [bench, "-" * len(bench), "", f"``{command}``", "", f"Netlists: {source[0].lower()}{source[1:]}. Every cell not named there is extracted from its layout.", ""]
         lines += list_table(table)
 
     lines += ["Misses", "------", ""]

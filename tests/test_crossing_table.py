@@ -157,3 +157,12 @@ def test_command_passes_with_no_miss(case, monkeypatch):
     text = (case / "page.rst").read_text()
     assert "Every tabled figure meets its target at every crossing." in text
     assert "     - 4\n     - 5\n" in text
+
+
+def test_figures_of_a_post_script_are_read(case):
+    run = case / "sampler/spec/sampler/hot_low"
+    (run / "post.log").write_text("hd3_db = -78.9\nhd5_db = -82.2\n")
+    _, _, logs = crossing_table.read_bench(pathlib.Path("sampler"), "sampler",
+                                          crossing_table.corners(pathlib.Path("crossings.toml")))
+    assert crossing_table.values(logs["hot_low"], "hd3_db") == [-78.9]
+    assert crossing_table.values(logs["cold_skew"], "hd3_db") == []
