@@ -86,6 +86,21 @@ proc device {type w l x y {flip 0}} {
 proc sd {l} { return [expr {$l/2.0 + 0.145}] }
 proc pad_y {type w} { return [expr {$w/2.0 + ([string match p* $type] ? 0.205 : 0.16) + 0.115}] }
 
+# n device on row_b and p device above it on row_c, gates linked on metal1
+proc column {x wp} {
+    global row_b row_c
+    device nfet_01v8 0.42 0.15 $x $row_b
+    device pfet_01v8 $wp 0.15 $x $row_c 1
+    m1v $x [expr {$row_b + [pad_y n 0.42]}] [expr {$row_c - [pad_y p $wp]}] 0.29
+}
+
+# gate jog from a column's link out to a metal3 track
+proc jog {y x xj} {
+    m1h $y $x $xj
+    via1 $xj $y x
+    via2 $xj $y
+}
+
 # Substrate and well taps: a diffusion strip with licon and mcon along it, under a metal1 rail
 proc tap {kind x1 x2 yc} {
     if {$kind eq "p"} { set diff psubstratepdiff; set cont psubstratepcontact } else { set diff nsubstratendiff; set cont nsubstratencontact }
@@ -216,14 +231,11 @@ tap n -1.5 1.5 $row_p
 # Second stage, buffers and precharge, one half per side: s = -1 is the p side
 proc half {s side other} {
     global row_b row_c rail1 rail2 u_latch u_tail2 u_clk u_clk_b t_first_p
-    set pb [expr {$row_b + [pad_y n 0.42]}]
     set pc [expr {$row_c - [pad_y p 1]}]
 
     # k1: ML and MN, cross-coupled, gates on latch_other, drains on latch_side
     set x [expr {$s*1.0}]
-    device nfet_01v8 0.42 0.15 $x $row_b
-    device pfet_01v8 1 0.15 $x $row_c 1
-    m1v $x $pb $pc 0.29
+    column $x 1
     set xd [expr {$x - $s*0.22}]
     via1 $xd [expr {$row_b + 0.05}]
     via1 $xd [expr {$row_c - 0.34}]
@@ -234,10 +246,7 @@ proc half {s side other} {
     via1 $xs [expr {$row_c - 0.34}]
     m2v $xs [expr {min($u_latch(p), $u_latch(n)) - 0.185}] [expr {$row_c - 0.34}]
     via2 $xs $u_tail2
-    set xj [expr {$x + $s*0.65}]
-    m1h $u_latch($other) $x $xj
-    via1 $xj $u_latch($other) x
-    via2 $xj $u_latch($other)
+    jog $u_latch($other) $x [expr {$x + $s*0.65}]
 
     # k2: MR, first stage to latch
     set x [expr {$s*4.2}]
@@ -270,28 +279,19 @@ proc half {s side other} {
 
     # k4: first buffer inverter, latch_side to latch_side_b
     set x [expr {$s*8.4}]
-    device nfet_01v8 0.42 0.15 $x $row_b
-    device pfet_01v8 0.42 0.15 $x $row_c 1
-    set pp [expr {$row_c - [pad_y p 0.42]}]
-    m1v $x $pb $pp 0.29
+    column $x 0.42
     set xd [expr {$x + $s*0.22}]
     via1 $xd [expr {$row_b + 0.05}]
     via1 $xd [expr {$row_c - 0.05}]
     m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.05}]
     m1v [expr {$x - $s*0.22}] $rail1 [expr {$row_b - 0.21}]
     m1v [expr {$x - $s*0.22}] [expr {$row_c + 0.21}] $rail2
-    set xj [expr {$x - $s*0.55}]
-    m1h $u_latch($side) $x $xj
-    via1 $xj $u_latch($side) x
-    via2 $xj $u_latch($side)
+    jog $u_latch($side) $x [expr {$x - $s*0.55}]
     set xb $xd
 
     # k5: output inverter, latch_side_b to out_side
     set x [expr {$s*10.4}]
-    device nfet_01v8 0.42 0.15 $x $row_b
-    device pfet_01v8 0.84 0.15 $x $row_c 1
-    set pp [expr {$row_c - [pad_y p 0.84]}]
-    m1v $x $pb $pp 0.29
+    column $x 0.84
     set xd [expr {$x + $s*0.22}]
     via1 $xd [expr {$row_b + 0.05}]
     via1 $xd [expr {$row_c - 0.26}]
@@ -365,14 +365,10 @@ set rail_c 5.35
 
 proc nor_half {s input out feedback} {
     global row_b row_c rail_b rail_c u_out
-    set pb [expr {$row_b + [pad_y n 0.42]}]
-    set pc [expr {$row_c - [pad_y p 1]}]
 
     # inner column: input gate, series p device from the node, n device to vss
     set x [expr {$s*0.8}]
-    device nfet_01v8 0.42 0.15 $x $row_b
-    device pfet_01v8 1 0.15 $x $row_c 1
-    m1v $x $pb $pc 0.29
+    column $x 1
     set xd [expr {$x - $s*0.22}]
     via1 $xd [expr {$row_b + 0.05}]
     via1 $xd [expr {$row_c - 0.34}]
@@ -384,19 +380,14 @@ proc nor_half {s input out feedback} {
 
     # outer column: feedback gate, p device from vdd, n device to vss
     set x [expr {$s*2.4}]
-    device nfet_01v8 0.42 0.15 $x $row_b
-    device pfet_01v8 1 0.15 $x $row_c 1
-    m1v $x $pb $pc 0.29
+    column $x 1
     set xd [expr {$x - $s*0.22}]
     via1 $xd [expr {$row_b + 0.05}]
     m2h [expr {$row_b + 0.05}] $xd [expr {$s*0.58}]
     m1h $row_c $xd $xo
     m1v [expr {$x + $s*0.22}] $rail_b [expr {$row_b - 0.21}]
     m1v [expr {$x + $s*0.22}] [expr {$row_c + 0.5}] $rail_c
-    set xj [expr {$x + $s*0.65}]
-    m1h $u_out($feedback) $x $xj
-    via1 $xj $u_out($feedback) x
-    via2 $xj $u_out($feedback)
+    jog $u_out($feedback) $x [expr {$x + $s*0.65}]
 }
 nor_half -1 s qb q
 nor_half 1 r q qb

@@ -51,7 +51,7 @@ estimates from .noise, since ngspice has no periodic noise analysis.
 `signoff run signoff/comparator.toml` holds the drawn comparator and latch on
 their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules,
 an LVS match, and a decision row at tt, ss_cold and ff_hot with no mismatch.
-The comparator is 496 um2 and the latch 52 um2.
+The comparator is 535 um2 and the latch 52 um2 (`signoff run signoff/comparator.toml --only drc,lvs`).
 
 | Comparator | Latch |
 |---|---|
