@@ -103,7 +103,7 @@ where that run does not exist yet.
        each misses its row by a clear margin.
      - The faults check of signoff run. fault_circuit_bench (the input pair
        typed as the regular nfet in the comparator's schematic and layout
-       script alike) reads 22.9 ns (29 of 80 decisions over) in the decision row at ss_cold, whose
+       script alike) reads 23.0 ns (31 of 80 decisions over) in the decision row at ss_cold, whose
        limit is 20 ns, and fault_layout (a via left out of the layout
        script) fails LVS of signoff/comparator.toml. The model fault and the
        logic fault come with the model and the logic bench (pending).

@@ -40,8 +40,8 @@ estimates from .noise, since ngspice has no periodic noise analysis.
 |---|---|---|---|
 | conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.30 LSB | comparator and latch extracted, the rest schematic, `signoff sim benches/mismatch.toml adc --corner tt -j 4` (its run without mismatch) | met |
 | conversion: the same at every corner | 0.30 LSB at tt, 0.35 LSB at ss_cold, 0.48 LSB at ff_hot | the same, and `signoff sim signoff/kotrel.toml adc --corner ss_cold` and `--corner ff_hot` | met |
-| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 6.09 ns worst of 80 decisions | extracted, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | met |
-| comparator_offset: sigma of 40 samples at tt, 10 mV or less | 6.43 mV extracted, 5.74 mV on the schematic | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 3`, and the same with `--schematic` | met |
+| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 6.14 ns worst of 80 decisions | extracted, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | met |
+| comparator_offset: sigma of 40 samples at tt, 10 mV or less | 6.43 mV extracted, 5.74 mV on the schematic | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 2`, and the same with `--schematic` | met |
 | noise: input-referred in 100 Hz around 20 kHz, model, 30 uV or less | not measured | the model bench is not written | pending |
 | sndr: 20 kHz at -1 dBFS, model, worst corner, 56 dB or more | not measured | the model bench is not written | pending |
 | power: analog on transistors plus routed logic at tt, 80 uW or less | 6.25 uW analog (vdd 3.92 uW, vref 2.33 uW), logic not yet reported | comparator and latch extracted, the rest schematic, `signoff sim signoff/kotrel.toml power --corner tt` | pending, the flow is not run |
