@@ -41,7 +41,7 @@ Every figure below comes from the command named in its row, run once with `--sch
 
 | Figure | Command | ss_cold schematic | ss_cold extracted | tt schematic | tt extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|---|
-| Worst decision delay, 40 samples, ns | `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | 3.20 | 6.09 | | | | |
+| Worst decision delay, 40 samples, ns | `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | 3.20 | 6.14 | | | | |
 | Worst decision delay, no mismatch, ns | `signoff sim signoff/kotrel.toml decision --corner tt,ss_cold,ff_hot --samples 0 -j 3` | 2.98 | 5.44 | 2.11 | 3.72 | 1.66 | 2.79 |
 | Offset sigma, 40 samples, mV | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 3` | | | 5.74 | 6.43 | | |
 | Offset with no mismatch, mV | `signoff sim signoff/kotrel.toml offset --corner tt,ss_cold,ff_hot --samples 0 -j 3` | -0.024 | -0.024 | -0.024 | -0.024 | -0.024 | -0.024 |
@@ -51,7 +51,7 @@ Every figure below comes from the command named in its row, run once with `--sch
 | Comparator power at 4 MHz decisions, uW | the offset run with no mismatch | 1.13 | 2.10 | 2.13 | 3.95 | 2.96 | 4.92 |
 | Latch power, one toggle in the measured cycle, uW | the same | 0.045 | 0.078 | 0.080 | 0.117 | 0.113 | 0.181 |
 
-The benches now load the comparator and latch with the estimated wire loads of the top level (1 fF on outp and outn for the link to the latch beside the comparator, 5 fF on q for the wire to the logic's input cell). The extracted 40-sample decision (6.09 ns) and offset sigma (6.43 mV) were run again with them. The other figures predate them, and the loads sit after the latch, so they add about 0.1 ns to 0.2 ns to the delays and nothing to the offset or the noise.
+The benches now load the comparator and latch with the estimated wire loads of the top level (1 fF on outp and outn for the link to the latch beside the comparator, 5 fF on q for the wire to the logic's input cell). The kit buffers that drive cmp_clk and load q now come from the kit's own layout, extracted, as well. The extracted 40-sample decision (6.14 ns) and offset sigma (6.43 mV) were run again with both changes. The other figures predate them. The loads and buffers sit around the comparator and latch, not in them, so they move the delays by a few tenths of a nanosecond and leave the offset and the noise alone.
 
 `signoff run signoff/comparator.toml` judges the same decision on the extracted cells with its own row and reads 5.49 ns at ss_cold, its worst, and 2.67 ns at its best (SIGNOFF PASS). The offset with no mismatch is found by bisection to 0.05 mV, so 0.024 mV either way is the resolution, and the layout adds no systematic offset that the bench can see. The 40-sample sigma differs by more than the two netlists explain, because each finger of the drawn pair draws its own mismatch and the draws are not those of the schematic. With 40 samples a sigma is known to about 11 %.
 
