@@ -90,17 +90,16 @@ Run times
 ---------
 
 The adc bench is the longest run. The times below are ngspice's wall time on
-one thread, with the comparator and latch extracted from their layout and the
-other blocks as schematics. The tt run is the no-mismatch run of
-``signoff sim benches/mismatch.toml adc --corner tt -j 4``, and ss_cold and
-ff_hot come from ``signoff sim signoff/kotrel.toml adc --corner C``. The tt
-and ss_cold runs shared the 8 cores with six other ngspice runs, and ff_hot
-with two, so a run on a quiet machine is faster.
+one thread from one run of
+``signoff sim signoff/kotrel.toml adc --corner tt,ss_cold,ff_hot -j 3``, with
+the comparator, the latch and the kit buffers extracted and the other blocks
+as schematics, and a power run and a 40-sample offset run alongside on the
+8 cores.
 
 =========  =============================  ===============
 Corner     ngspice wall time, one thread  code_error_lsb
 =========  =============================  ===============
-tt         878 s                          0.298
-ss_cold    849 s                          0.353
-ff_hot     687 s                          0.476
+tt         773 s                          0.298
+ss_cold    775 s                          0.354
+ff_hot     760 s                          0.476
 =========  =============================  ===============

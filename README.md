@@ -31,20 +31,22 @@ for the logic. One conversion takes 13 cycles of a 5.2 MHz clock.
 ## Results
 
 The comparator and the SR latch are drawn in Magic (layout/comparator.tcl), and
-every bench simulates them as extracted from that layout (capacitance only).
-The other blocks are simulated as schematics with estimated wire loads. Each
+every bench simulates them as extracted from that layout (capacitance only),
+with the kit buffers that stand for the logic's output cells extracted from
+the kit's layout. The other blocks are simulated as schematics with estimated
+wire loads. Each
 figure names the run that made it. The comparator's noise figures are
 estimates from .noise, since ngspice has no periodic noise analysis.
 
 | Row (specification's limit) | Figure | Source and run | Status |
 |---|---|---|---|
-| conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.30 LSB | comparator and latch extracted, the rest schematic, `signoff sim benches/mismatch.toml adc --corner tt -j 4` (its run without mismatch) | met |
-| conversion: the same at every corner | 0.30 LSB at tt, 0.35 LSB at ss_cold, 0.48 LSB at ff_hot | the same, and `signoff sim signoff/kotrel.toml adc --corner ss_cold` and `--corner ff_hot` | met |
+| conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.30 LSB | comparator, latch and kit buffers extracted, the rest schematic, `signoff sim signoff/kotrel.toml adc --corner tt,ss_cold,ff_hot -j 3` | met |
+| conversion: the same at every corner | 0.30 LSB at tt, 0.35 LSB at ss_cold, 0.48 LSB at ff_hot | the same run | met |
 | comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 6.14 ns worst of 80 decisions | extracted, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | met |
 | comparator_offset: sigma of 40 samples at tt, 10 mV or less | 6.43 mV extracted, 5.74 mV on the schematic | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 2`, and the same with `--schematic` | met |
 | noise: input-referred in 100 Hz around 20 kHz, model, 30 uV or less | not measured | the model bench is not written | pending |
 | sndr: 20 kHz at -1 dBFS, model, worst corner, 56 dB or more | not measured | the model bench is not written | pending |
-| power: analog on transistors plus routed logic at tt, 80 uW or less | 6.25 uW analog (vdd 3.92 uW, vref 2.33 uW), logic not yet reported | comparator and latch extracted, the rest schematic, `signoff sim signoff/kotrel.toml power --corner tt` | pending, the flow is not run |
+| power: analog on transistors plus routed logic at tt, 80 uW or less | 6.25 uW analog (vdd 3.91 uW, vref 2.33 uW), logic not yet reported | comparator, latch and kit buffers extracted, the rest schematic, `signoff sim signoff/kotrel.toml power --corner tt` | pending, the flow is not run |
 | model_agreement: model codes within 1 LSB of transistor codes | not measured | the model is not written | pending |
 | logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack | not measured | the model bench and the flow are not written | pending |
 
