@@ -21,7 +21,9 @@ The figures come from one run of
 ``signoff sim benches/mismatch.toml adc --corner tt -j 4 --out build/mismatch``
 (``make mismatch``) on the design as it stands: the bootstrap switch with its
 filtered edges, and the comparator and latch as extracted from their layout
-(parasitics "c"). The other blocks are schematics. The run without mismatch
+(parasitics "c"). The other blocks are schematics, and so were the kit
+buffers that stand for the logic's output cells, which the benches have since
+taken from the kit's own layout. The run without mismatch
 comes along because the conversion rows of the same bench ask for tt. The
 amplitude and offset are those of the sine fit, from each run's command.log.
 
