@@ -103,3 +103,8 @@ tt         773 s                          0.298
 ss_cold    775 s                          0.354
 ff_hot     760 s                          0.476
 =========  =============================  ===============
+
+One run of ``.ci/run`` on a clean clone of commit 04b1033, with an empty HOME
+and nothing else running, took 1102 s from start to exit, inside the 30 minute
+aim. The adc runs at the three corners set the pace, and the circuit fault
+adds a rerun of the 40-sample decision at ss_cold.

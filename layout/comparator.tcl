@@ -94,6 +94,15 @@ proc column {x wp} {
     m1v $x [expr {$row_b + [pad_y n 0.42]}] [expr {$row_c - [pad_y p $wp]}] 0.29
 }
 
+# shared drain of a column, strapped on metal2 up to a metal3 track
+proc strap {xd track} {
+    global row_b row_c
+    via1 $xd [expr {$row_b + 0.05}]
+    via1 $xd [expr {$row_c - 0.34}]
+    m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.34}]
+    via2 $xd $track
+}
+
 # gate jog from a column's link out to a metal3 track
 proc jog {y x xj} {
     m1h $y $x $xj
@@ -236,11 +245,7 @@ proc half {s side other} {
     # k1: ML and MN, cross-coupled, gates on latch_other, drains on latch_side
     set x [expr {$s*1.0}]
     column $x 1
-    set xd [expr {$x - $s*0.22}]
-    via1 $xd [expr {$row_b + 0.05}]
-    via1 $xd [expr {$row_c - 0.34}]
-    m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.34}]
-    via2 $xd $u_latch($side)
+    strap [expr {$x - $s*0.22}] $u_latch($side)
     m1v [expr {$x + $s*0.22}] $rail1 [expr {$row_b - 0.21}]
     set xs [expr {$x + $s*0.22}]
     via1 $xs [expr {$row_c - 0.34}]
@@ -369,11 +374,7 @@ proc nor_half {s input out feedback} {
     # inner column: input gate, series p device from the node, n device to vss
     set x [expr {$s*0.8}]
     column $x 1
-    set xd [expr {$x - $s*0.22}]
-    via1 $xd [expr {$row_b + 0.05}]
-    via1 $xd [expr {$row_c - 0.34}]
-    m2v $xd [expr {$row_b + 0.05}] [expr {$row_c - 0.34}]
-    via2 $xd $u_out($out)
+    strap [expr {$x - $s*0.22}] $u_out($out)
     m1v [expr {$x + $s*0.22}] $rail_b [expr {$row_b - 0.21}]
     tag $input metal1 $x [expr {($u_out(q) + $u_out(qb))/2}]
     set xo [expr {$x + $s*0.22}]
