@@ -28,7 +28,7 @@ def simulation(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sar_logic")
     compiled = folder / "sar_logic_tb.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/sar_logic.sv"),
+        ["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/sar_logic.sv"), str(ROOT / "benches/sar_sequence.sv"),
          str(ROOT / "tests/cases/sar_logic_tb.sv")],
         check=True, capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
