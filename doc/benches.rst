@@ -37,6 +37,17 @@ ngspice run uses one thread, and no bench reads another bench's results.
      - deck, tt, 40 samples
      - benches/offset.sp bisects each sample's offset to 0.05 mV and prints
        offset_mv. The row takes the sigma of the 40 samples.
+   * - logic
+     - command, no corner
+     - benches/logic.py compiles and runs two Icarus testbenches of
+       rtl/sar_logic.sv. The self-checking bench (benches/logic_tb.sv) runs
+       the logic around the nominal real-number model through overrange
+       inputs, a ramp that reaches every code, and two resets in the middle
+       of a conversion, and prints failures (wrong codes, sequence errors,
+       missing conversions and unreached codes). The reset test
+       (benches/reset_tb.sv) starts every flop at X and prints
+       reset_unknowns (unknown outputs after reset and reset-state errors).
+       See the SAR logic page.
    * - sampler
      - deck, design only
      - benches/sampler.sp runs one side (switch, DAC array and drivers) and
