@@ -1,0 +1,25 @@
+# ORFS configuration of the SAR logic on sky130hd
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sar_logic
+export DESIGN_NICKNAME = sar_logic
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/sar_logic.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# ABC takes the period in ps; the stock rule would read 192.3 as ps
+export ABC_CLOCK_PERIOD_IN_PS = 192300
+export ABC_AREA = 1
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
+
+# Repair both the slow and the fast corner
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1

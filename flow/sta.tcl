@@ -1,0 +1,50 @@
+# Sign-off timing of the routed SAR logic at one corner: the final layout, its
+# extracted parasitics and the project's SDC with its derate
+
+foreach name {LIBERTY ODB SPEF SDC OUTPUT_SDC} {
+    if {![info exists ::env($name)]} {
+        puts stderr "sta: $name is not set"
+        exit 1
+    }
+}
+foreach name {LIBERTY ODB SPEF SDC} {
+    if {![file exists $::env($name)]} {
+        puts stderr "sta: $::env($name) is missing"
+        exit 1
+    }
+}
+
+read_liberty $::env(LIBERTY)
+read_db $::env(ODB)
+read_sdc $::env(SDC)
+read_spef $::env(SPEF)
+set_propagated_clock [all_clocks]
+
+# the constraints as read, derate included
+write_sdc -no_timestamp $::env(OUTPUT_SDC)
+
+# Logic cells, without fill and tap cells
+set cells 0
+set area 0.0
+set block [ord::get_db_block]
+set micron [$block getDbUnitsPerMicron]
+foreach instance [$block getInsts] {
+    set master [$instance getMaster]
+    if {[$master getType] ne "CORE"} continue
+    incr cells
+    set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $micron / $micron}]
+}
+puts [format "logic cells %d, area %.1f um2" $cells $area]
+
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
+report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
+
+# the gating check on cmp_clk's enable, and the comparator's answer
+report_checks -path_delay min_max -to $gate_enable -digits 3
+report_checks -path_delay min_max -from [get_ports cmp] -digits 3
+
+check_setup -verbose
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
