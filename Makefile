@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist layout layout-png rtl run test check crossings mismatch clean
+.PHONY: all build netlist layout layout-png rtl run test check crossings mismatch flow clean
 
 all: run
 
@@ -54,6 +54,10 @@ $(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds &: layout/comparator
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/layout/plot.py $(BUILD)/layout doc/layout
+
+# SAR logic through the stock OpenROAD flow by hand, with its timing at the slow and fast corners
+flow:
+	python3 flow/flow.py $(BUILD)/flow
 
 # SAR logic for ngspice's d_cosim (Icarus)
 $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_logic.sv benches/sar_cosim.sv
