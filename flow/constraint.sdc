@@ -19,7 +19,7 @@ proc driver_behind_buffers {net} {
             return $net
         }
         set cell [get_cells -of_objects $driver]
-        if {![string match "*buf*" [get_property $cell ref_name]]} {
+        if {![regexp {__(buf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d|dlymetal6s\d+s)_\d+$} [get_property $cell ref_name]]} {
             return $driver
         }
         set net [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == input"]]
