@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist layout layout-png rtl run test check crossings mismatch flow clean
+.PHONY: all build netlist layout layout-png rtl run test check crossings mismatch flow flow-png clean
 
 all: run
 
@@ -55,9 +55,18 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/layout/plot.py $(BUILD)/layout doc/layout
 
-# SAR logic through the stock OpenROAD flow by hand, with its timing at the slow and fast corners
+# SAR logic through the stock OpenROAD flow by hand, with its timing at the slow and fast corners,
+# and the picture of the routed block for the documents (committed; KLayout's Python module)
+FLOW_GDS := $(BUILD)/flow/work/results/sky130hd/sar_logic/base/6_final.gds
+
 flow:
 	python3 flow/flow.py $(BUILD)/flow
+
+$(FLOW_GDS): rtl/sar_logic.sv flow/config.mk flow/constraint.sdc flow/sta.tcl flow/flow.py
+	python3 flow/flow.py $(BUILD)/flow
+
+flow-png: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/plot.py $(BUILD)/flow doc/flow/sar_logic.png
 
 # SAR logic for ngspice's d_cosim (Icarus)
 $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_logic.sv benches/sar_cosim.sv
