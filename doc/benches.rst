@@ -23,10 +23,24 @@ ngspice run uses one thread, and no bench reads another bench's results.
        frequency, benches/sinefit.py).
    * - power
      - command, tt
-     - The same deck, which also averages the vdd and vref source currents over
-       the 20 conversions and prints vdd_power_uw, vref_power_uw and
-       analog_power_uw. The kit buffers that stand for the logic's output
-       cells run from a supply of their own, which is not counted.
+     - benches/power.py runs the adc deck, which also averages the vdd and
+       vref source currents over the 20 conversions (vdd_power_uw,
+       vref_power_uw, analog_power_uw). The kit buffers that stand for the
+       logic's output cells run from a supply of their own, which is not
+       counted there. It then adds the routed logic's power from its own run
+       of the OpenROAD flow: a gate-level Icarus run of the final netlist
+       around the model (400 conversions of a 20 kHz sine at -1 dBFS, codes
+       checked against the RTL's) gives the switching activity, and OpenROAD
+       reports the power with the typical library at 1.8 V
+       (logic_power_uw). power_uw is the sum. logic_default_power_uw, the
+       flow's default activity, is printed for comparison (doc/flow.rst).
+   * - flow
+     - command, no corner
+     - flow/flow.py runs the stock OpenROAD flow on rtl/sar_logic.sv in its
+       run folder and times the routed layout with its extracted parasitics
+       at the slow and fast libraries, one at a time, with the 5 % derate. It
+       prints violations (the detailed router's last count), setup_slack_ns
+       and hold_slack_ns, the worst of the two corners (doc/flow.rst).
    * - decision
      - deck, ss_cold, 40 samples
      - benches/decision.sp finds each sample's offset by bisection, sets the
@@ -108,3 +122,9 @@ One run of ``.ci/run`` on a clean clone of commit 04b1033, with an empty HOME
 and nothing else running, took 1102 s from start to exit, inside the 30 minute
 aim. The adc runs at the three corners set the pace, and the circuit fault
 adds a rerun of the 40-sample decision at ss_cold.
+
+The power bench took 532 s in one run of
+``signoff sim signoff/kotrel.toml power --corner tt -j 1`` (67 s of flow on
+two cores, 1 s of gate-level simulation and 461 s of ngspice on one thread),
+and the flow bench 68 s in one run of
+``signoff sim signoff/kotrel.toml flow --corner tt -j 1``.

@@ -1,0 +1,246 @@
+SAR logic: flow, timing and power
+=================================
+
+The SAR logic (rtl/sar_logic.sv) is placed and routed by the stock
+OpenROAD-flow-scripts flow on the sky130hd platform, with nothing changed in
+the flow itself. flow/config.mk sets the design and a few of the flow's
+variables, flow/constraint.sdc holds the timing budget of the bit cycle, and
+flow/flow.py runs ``make -f $FLOW_HOME/Makefile`` with the flow's work area
+(results, logs, reports and objects) in a folder of its own, then times the
+routed block at the slow and the fast corner with flow/sta.tcl. By hand,
+``make flow`` works in build/flow. The flow bench runs the same script in its
+run folder and prints the three figures of the logic rows:
+
+=================  ======================================================
+Figure             Meaning
+=================  ======================================================
+violations         DRC violations left by the detailed router (its last
+                   count in 5_2_route.log, which 5_route_drc.rpt must list
+                   entry by entry)
+setup_slack_ns     worst setup, recovery and gating-setup slack over both
+                   corners
+hold_slack_ns      worst hold, removal and gating-hold slack over both
+                   corners
+=================  ======================================================
+
+A missing or unreadable report, an unfinished route, a slack that no path
+sets (INF) or a timing run that did not read the 5% derate stops the bench
+with an error and no figures.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Variable
+     - Value
+     - Why
+   * - CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES
+     - slow, fast: sky130_fd_sc_hd ss_n40C_1v44 and ff_n40C_1v95
+     - The flow repairs setup at the slow library and hold at the fast one.
+       Synthesis and the placer's estimates keep the platform's typical
+       library.
+   * - SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN
+     - 0.1 ns each
+     - Repair aims a little past zero, so that the sign-off timing, which
+       reads the extracted parasitics, does not land just below it.
+   * - ABC_CLOCK_PERIOD_IN_PS, ABC_AREA
+     - 192300, 1
+     - The stock rule takes the SDC's 192.3 as picoseconds. At 5.2 MHz
+       nothing is fast enough to need speed mapping.
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 35 %, 0.55
+     - A small block routes in one pass with room for the port buffers.
+   * - BUFFER_PORTS_ARGS
+     - -buffer_cell sky130_fd_sc_hd__buf_2
+     - The flow otherwise picked clkdlybuf4s50_1 for the ports, a delay cell
+       that added 0.9 ns to every output and 1.4 ns to cmp.
+   * - CTS_ARGS
+     - the stock arguments and -dont_use_dummy_load
+     - The tree builder had hung two bufinv_16 and a clkinv_4 on the leaves
+       as balancing loads, which only burn clock power.
+
+Constraints
+-----------
+
+Every figure in flow/constraint.sdc follows from the bit cycle of the
+architecture (one 192.3 ns period of the 5.2 MHz clock a decision). Each
+delay and its reason:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Constraint
+     - Value
+     - Reason
+   * - clk
+     - period 192.3 ns
+     - 13 cycles a conversion at 400 kS/s.
+   * - derate
+     - 0.95 early, 1.05 late, cells and nets
+     - A 5% on-chip variation margin at each corner. The flow carries it
+       into every stage's SDC, and the timing script checks that it was read.
+   * - cmp_clk
+     - generated clock, -combinational -invert, on the output of the gate
+       (a nor2 of clk and ~enable)
+     - cmp_clk = enable & ~clk leaves the block as the comparator's clock.
+       Defined on the gate itself, its latency follows clk through the gate
+       and never through the enable register. The SDC finds the gate behind
+       the port buffer, because the instance name comes from synthesis.
+   * - enable at the gate
+     - setup against clk falling, hold against clk rising, both 0 ns
+     - enable must settle before clk falls and opens the gate, and hold
+       until clk has risen and closed it, or cmp_clk would glitch. OpenSTA
+       infers no clock gating check here, so the two are data checks, with a
+       multicycle pair that moves them off the zero-cycle default.
+   * - cmp
+     - input delay 23 ns max, 0 ns min, from cmp_clk rising at the gate
+     - The comparator decides within 20 ns and the latch and its buffer
+       take 3 ns. The logic stores cmp at the next rising edge of clk, 96 ns
+       after cmp_clk rose.
+   * - rst_n
+     - input delay 0 to 48 ns after clk falls
+     - rst_n is asserted asynchronously, but its release is timed (recovery
+       and removal). The benches release it in the low half of clk, and the
+       macro's user must do the same: within the first half of the low
+       phase.
+   * - dac_p, dac_n, sample, data, valid
+     - output delay 187.3 ns max (period less 5 ns), 0 ns min
+     - Every output must leave within 5 ns of the clock edge at the clk pin,
+       which leaves the DAC its 60 ns of settling before the comparator
+       fires. data and valid are held to the same budget, because their
+       reader is clocked by the same edge.
+   * - loads and drivers
+     - 20 fF on dac_p, dac_n, sample and cmp_clk, 10 fF on data and valid,
+       inputs driven by sky130_fd_sc_hd__buf_2
+     - The drivers' and the comparator's inputs with their wiring.
+
+cmp_clk itself carries no output delay. It is a clock, so OpenSTA warns of
+one unconstrained endpoint, which is expected.
+
+Timing at sign-off
+------------------
+
+flow/sta.tcl loads the flow's final layout (6_final.odb), its extracted
+parasitics (6_final.spef, from OpenRCX) and the project's SDC, with one
+corner's library at a time and propagated clocks, as sign-off does. A
+generated clock's latency would otherwise mix the slow and fast corners in
+one session. The log holds the worst paths of each group, the gating check,
+the cmp paths and the constraints as read (sta_slow.sdc, sta_fast.sdc).
+
+Results
+-------
+
+The figures below come from one run of the flow bench,
+``signoff sim signoff/kotrel.toml flow --corner tt -j 1``, which took 68 s
+from start to exit on two cores (66 s of it in the flow). They are the routed
+layout's, timed with the parasitics that OpenRCX extracted from it. A run of
+``make flow`` gives the same numbers.
+
+=============================  ==========================================
+Quantity                       Value
+=============================  ==========================================
+Logic cells (no fill or tap)   216, of which 38 flops and 35 buf_2
+Cell area                      1855.5 um2
+Die                            4857 um2 (about 70 um square), 44 % used
+Wire length                    3264 um
+violations                     0 (the router reached 0 in its fourth pass)
+=============================  ==========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Check (worst path)
+     - Slow, ss_n40C_1v44 (ns)
+     - Fast, ff_n40C_1v95 (ns)
+     - Path
+   * - setup, outputs
+     - 0.710
+     - 4.188
+     - dac_p[5] flop to its port
+   * - setup, cmp
+     - 69.09
+     - 72.50
+     - cmp to data[9] and dac_p[9]
+   * - gating setup of enable
+     - 94.09
+     - 95.70
+     - enable flop to the nor2
+   * - recovery of rst_n
+     - 47.11
+     - 47.91
+     - rst_n to the cycle and armed flops
+   * - hold
+     - 1.294
+     - 0.280
+     - a flop's enable feedback to its own D (armed)
+   * - gating hold of enable
+     - 1.537
+     - 0.326
+     - enable flop to the nor2
+   * - removal of rst_n
+     - 94.13
+     - 95.91
+     - rst_n to the dac flops
+
+The bench prints setup_slack_ns = 0.7099 and hold_slack_ns = 0.2796. The
+tightest budget is the 5 ns from the clock pin to the DAC outputs at the
+slow library (1.44 V, -40 C), where the clock tree takes 1.5 ns and a dfstp_1
+2.3 ns. At the 1.5 V and 0 C of the ss_cold corner the same path is faster,
+so the 0.71 ns left is a floor.
+
+.. figure:: flow/sar_logic.png
+   :width: 60%
+
+   The routed SAR logic (make flow-png draws it from build/flow with
+   flow/plot.py and the kit's KLayout layer colours).
+
+Logic power
+-----------
+
+The power row adds the routed logic's power to the analog power on
+transistors. The power bench (benches/power.py) does not read the flow
+bench's results. It runs the flow again in its own folder, then simulates the
+final netlist (6_final.v) at gate level in Icarus, with the kit's cell models
+(FUNCTIONAL, and UNIT_DELAY of 1 ns, which the models put on the flops only),
+inside the model bench (benches/model_tb.sv with model/kotrel_model.sv and
+model/nominal.params). The run converts 400 samples of a 20 kHz sine at
+-1 dBFS (bin 819 of 16384), and benches/power_dump.sv dumps a VCD of the logic
+alone and writes the codes. The same run on the RTL must give the same codes,
+so the activity is that of a working conversion. benches/power.tcl then loads
+the typical library (sky130_fd_sc_hd__tt_025C_1v80), the final layout, its
+parasitics and the SDC for the 192.3 ns clock, reads the VCD under the scope
+model_tb/logic_core (every one of the 695 pins annotated) and reports the
+power.
+
+The figures come from one run of
+``signoff sim signoff/kotrel.toml power --corner tt -j 1``, which took 532 s
+(67 s of flow, 1 s of gate-level simulation and 461 s of ngspice for the
+analog part, on the schematics of the switch, the DAC and its drivers and the
+extracted comparator and latch).
+
+==========================================  ===========
+Part                                        Power (uW)
+==========================================  ===========
+Flops (internal and switching)              9.14
+Combinational cells                         3.08
+Clock tree                                  6.73
+Logic, simulated activity (logic_power_uw)  18.95
+Logic, the flow's default activity          16.21
+Analog on transistors (analog_power_uw)     6.25
+Total (power_uw)                            25.2
+==========================================  ===========
+
+The row allows 80 uW. Most of the logic's power (15.9 of 18.95 uW) is in the
+flops and the clock tree, and much of that is the clock toggling 38 flops at
+5.2 MHz whatever the data. The combinational share is the one the
+gate-level run can underestimate: with no gate delays it counts no glitches,
+but even twice its 3.1 uW would leave the total far below the limit. The VCD
+also holds the four reset cycles before the first conversion, under 0.1 % of
+the run. OpenROAD warns that cmp_clk's period in the VCD (250.2 ns) differs
+from the SDC's, which is expected of a clock that is gated off for three
+cycles in thirteen.
