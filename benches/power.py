@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -131,6 +132,9 @@ def report_power(folder, results):
 
 def main():
     flow.tools()
+    missing = [tool for tool in ("iverilog", "vvp", "ngspice") if shutil.which(tool) is None]
+    if missing:
+        sys.exit("power: missing " + ", ".join(missing))
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     logic_folder = flow.work_folder(folder / "logic")
     logic_folder.mkdir(parents=True, exist_ok=True)

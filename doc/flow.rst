@@ -62,6 +62,11 @@ Flow settings
      - The tree builder had hung two bufinv_16 and a clkinv_4 on the leaves
        as balancing loads, which only burn clock power.
 
+SKIP_CTS_REPAIR_TIMING and a POST_CTS_TCL that sources the SDC again after
+the tree is built are not needed here. No budget in this SDC depends on the
+built tree, so the flow's own repair after clock tree synthesis sees the same
+constraints as sign-off.
+
 Constraints
 -----------
 
@@ -188,6 +193,8 @@ violations                     0 (the router reached 0 in its fourth pass)
      - rst_n to the dac flops
 
 The bench prints setup_slack_ns = 0.7099 and hold_slack_ns = 0.2796. The
+flow's own final report (6_finish.rpt, both corners in one session) reads
+0.71 ns and 0.27 ns. The
 tightest budget is the 5 ns from the clock pin to the DAC outputs at the
 slow library (1.44 V, -40 C), where the clock tree takes 1.5 ns and a dfstp_1
 2.3 ns. At the 1.5 V and 0 C of the ss_cold corner the same path is faster,
