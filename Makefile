@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist layout layout-png rtl run test check crossings mismatch flow flow-png clean
+.PHONY: all build netlist layout layout-png rtl run test check crossings mismatch flow flow-png datasheet clean
 
 all: run
 
@@ -67,6 +67,24 @@ $(FLOW_GDS): rtl/sar_logic.sv flow/config.mk flow/constraint.sdc flow/sta.tcl fl
 
 flow-png: $(FLOW_GDS)
 	$(PYTHON_EXE) flow/plot.py $(BUILD)/flow doc/flow/sar_logic.png
+
+# The datasheet's runs and curves, outside CI (about 15 minutes on 8 cores with make -j 4).
+# Each bench runs at the three sign-off corners with no mismatch; the curves are committed.
+DATASHEET := $(BUILD)/datasheet
+DATASHEET_BENCHES := model adc decision_curve
+
+.PHONY: $(addprefix datasheet-,$(DATASHEET_BENCHES)) datasheet-power
+
+datasheet: $(addprefix datasheet-,$(DATASHEET_BENCHES)) datasheet-power layout-png flow-png
+	python3 doc/datasheet/plot.py $(DATASHEET) doc/datasheet
+
+$(addprefix datasheet-,$(DATASHEET_BENCHES)): datasheet-%: build
+	rm -rf $(DATASHEET)/$*
+	signoff sim signoff/kotrel.toml $* --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(DATASHEET)/$*
+
+datasheet-power: build
+	rm -rf $(DATASHEET)/power
+	signoff sim signoff/kotrel.toml power --corner tt --samples 0 -j 1 --out $(DATASHEET)/power
 
 # SAR logic for ngspice's d_cosim (Icarus)
 $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_logic.sv benches/sar_cosim.sv
