@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Kotrel model bench: block parameters at the corner, then noise and SNDR from the real-number model."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import spectrum  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl/sar_logic.sv", ROOT / "model/kotrel_model.sv", ROOT / "benches/model_tb.sv"]
+RATE = 5.2e6 / 13
+FULL_SCALE = 2.4          # differential peak to peak, V
+LEVEL_DBFS = -1.0
+AMPLITUDE = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
+
+NOISE_POINTS, NOISE_BIN = 2**18, 13109      # 20002.7 Hz, no harmonic below order 5000 within 50 Hz
+SYNC_BIN = 13107                             # 19999.7 Hz, fs/20 less 4 bins
+SNDR_POINTS, SNDR_BIN = 2**14, 819           # 19995.1 Hz
+SEEDS = range(1, 11)
+
+
+def compile_model(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(path) for path in SOURCES],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not program.exists():
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")
+    return program
+
+
+def run_model(program, folder, name, parameters, points, tone_bin, amplitude, vdd, vref, phase=0.0, conversions=None):
+    """Codes of one model run, tone bin `tone_bin` of `points`, amplitude in differential peak volts."""
+    conversions = points if conversions is None else conversions
+    parameter_file = folder / f"{name}.params"
+    codes_file = folder / f"{name}.codes"
+    blocks.write_parameters(parameter_file, parameters)
+    codes_file.unlink(missing_ok=True)
+    arguments = ["vvp", "-n", str(program), f"+model_params={parameter_file}", f"+points={points}",
+                 f"+bin={tone_bin}", f"+amplitude={amplitude:.9f}", f"+phase={phase:.9f}",
+                 f"+conversions={conversions}", f"+codes={codes_file}", f"+vdd={vdd}", f"+vref={vref}"]
+    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout.upper() or "ERROR" in done.stdout.upper():
+        raise RuntimeError(f"model run {name} failed; see {folder / name}.log")
+    return spectrum.read_codes(codes_file, conversions)
+
+
+def print_parameters(extracted, sigma, source):
+    print("Parameters from the block simulations at this corner:")
+    print("  comparator noise: an estimate from .noise at the mid-integration operating point over 1/(2 tint), "
+          f"tint {extracted['integration_ns']:.3f} ns")
+    print(f"comparator_noise_mv = {1e3 * extracted['comparator_noise']:.4f}")
+    print("  sampling noise: sqrt(kT/C) of each top plate at its simulated total, differential")
+    print(f"sampling_noise_uv = {1e6 * extracted['sampling_noise']:.2f}")
+    print(f"gain = {extracted['gain']:.6f}")
+    print(f"cubic_per_v2 = {extracted['cubic']:.6g}")
+    print(f"quintic_per_v4 = {extracted['quintic']:.6g}")
+    print(f"track_hold_hd3_db = {extracted['track_hold_hd3_db']:.2f}")
+    print(f"offset_mv = {1e3 * extracted['comparator_offset']:.4f}")
+    for side in "pn":
+        caps = [extracted[f"cap_{side}{bit}"] for bit in range(blocks.BITS)]
+        print(f"  {side} side bits 9..0 (fF): " + " ".join(f"{cap:.3f}" for cap in reversed(caps)))
+        print(f"unit_{side}_ff = {caps[0]:.4f}")
+        print(f"parasitic_{side}_ff = {extracted[f'parasitic_{side}']:.2f}")
+        print(f"total_{side}_ff = {extracted[f'total_{side}']:.2f}")
+        print(f"attenuation_{side} = {sum(caps) / extracted[f'total_{side}']:.5f}")
+    print(f"  mim_sigma from {source}")
+    print(f"mim_sigma_pct = {100 * sigma:.4f}")
+
+
+def main():
+    environment = os.environ
+    folder = pathlib.Path(environment["SIGNOFF_DIR"])
+    vdd, vref = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VREF"])
+    started = time.time()
+
+    extracted = blocks.extract(folder / "blocks", environment, noise=True)
+    sigma, source = blocks.mim_sigma(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
+    print_parameters(extracted, sigma, source)
+    print(f"block simulations took {time.time() - started:.0f} s")
+
+    runs = folder / "model"
+    program = compile_model(runs)
+    noisy = blocks.model_parameters(extracted, noise=True)
+
+    # noise near the tone, nominal capacitances
+    step = time.time()
+    codes = run_model(program, runs, "noise", noisy, NOISE_POINTS, NOISE_BIN, AMPLITUDE, vdd, vref)
+    noise = spectrum.band_noise(codes, NOISE_BIN, RATE, AMPLITUDE)
+    record = spectrum.Spectrum(codes, NOISE_BIN, RATE)
+    print(f"noise record: {NOISE_POINTS} conversions at bin {NOISE_BIN} ({NOISE_BIN * RATE / NOISE_POINTS:.1f} Hz), "
+          f"codes {codes.min()}..{codes.max()}, fitted amplitude {record.amplitude:.2f} LSB for "
+          f"{AMPLITUDE / FULL_SCALE * 1024:.2f} LSB in, {time.time() - step:.0f} s")
+    print(f"noise_uv = {1e6 * noise:.3f}")
+    print(f"hd3_db = {record.harmonic_db(3):.2f}")
+    print(f"sndr_nominal_db = {record.sndr_db:.2f}")
+
+    # whole band with unit mismatch, ten fixed seeds
+    step = time.time()
+    spectrum.check_bin(SNDR_BIN, SNDR_POINTS, RATE, band_hz=0)
+    draws = {}
+    for seed in SEEDS:
+        parameters = blocks.model_parameters(extracted, noise=True, mim_sigma=sigma, mismatch_seed=seed)
+        codes = run_model(program, runs, f"sndr_{seed}", parameters, SNDR_POINTS, SNDR_BIN, AMPLITUDE, vdd, vref)
+        draws[seed] = spectrum.Spectrum(codes, SNDR_BIN, RATE).sndr_db
+        print(f"  mismatch seed {seed}: SNDR {draws[seed]:.2f} dB")
+    worst = min(draws, key=draws.get)
+    print(f"sndr records: {SNDR_POINTS} conversions at bin {SNDR_BIN} ({SNDR_BIN * RATE / SNDR_POINTS:.1f} Hz), "
+          f"noise on, worst of {len(draws)} mismatch seeds is seed {worst}, {time.time() - step:.0f} s")
+    print(f"sndr_db = {draws[worst]:.2f}")
+
+    # Near-synchronous tone for the datasheet. A record of 2^18 takes about a
+    # minute, so only the nominal array and the worst SNDR draw are run.
+    step = time.time()
+    sync = {}
+    for seed in (0, worst):
+        parameters = blocks.model_parameters(extracted, noise=True, mim_sigma=sigma if seed else 0.0,
+                                             mismatch_seed=seed)
+        codes = run_model(program, runs, f"sync_{seed}", parameters, NOISE_POINTS, SYNC_BIN, AMPLITUDE, vdd, vref)
+        sync[seed] = spectrum.band_noise(codes, SYNC_BIN, RATE, AMPLITUDE, folding_allowed=True)
+        print(f"  bin {SYNC_BIN}, {'nominal array' if seed == 0 else f'mismatch seed {seed}'}: "
+              f"{1e6 * sync[seed]:.2f} uV")
+    print(f"noise_sync records: bin {SYNC_BIN} ({SYNC_BIN * RATE / NOISE_POINTS:.1f} Hz), nominal array and the worst "
+          f"SNDR draw only (not all ten), {time.time() - step:.0f} s")
+    print(f"noise_sync_uv = {1e6 * max(sync.values()):.3f}")
+
+    print(f"model bench took {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        sys.exit(f"model: {error}")
