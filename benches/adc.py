@@ -2,15 +2,18 @@
 """Whole Kotrel ADC on transistors with the SAR RTL in d_cosim: 20 conversions of a 20 kHz sine at -1 dBFS."""
 
 import argparse
+import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
 import time
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import codes  # noqa: E402
+import model  # noqa: E402
 import sinefit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -22,6 +25,8 @@ FULL_SCALE = 2.4          # differential peak to peak
 LEVEL_DBFS = -1.0
 RESET_CYCLES = 10         # supply ramp and reset before the first conversion
 BITS = range(9, -1, -1)
+PHASE_DEG = 17.0
+HELD_AFTER = 35e-9        # read the held top plates once the switch has opened, before the first decision
 
 DECK = """\
 * Kotrel whole ADC at {corner}
@@ -65,10 +70,18 @@ set num_threads=1
 save {saved}
 tran 1n {stop}
 {readout}
+{sampling}
 {power}
 .endc
 .end
 """
+
+# the sampling instants of the 20 conversions and the top plates held just after them
+SAMPLING = """\
+meas tran sample_fall_{index} when v(sample)={threshold} fall={index} td={start}
+let held_at_{index} = sample_fall_{index} + {after}
+meas tran held_p_{index} find v(xadc.top_p) at=$&held_at_{index}
+meas tran held_n_{index} find v(xadc.top_n) at=$&held_at_{index}"""
 
 POWER = """\
 meas tran vdd_current avg i(vdd) from={start} to={end}
@@ -104,41 +117,81 @@ def deck(environment, power):
     stop = first + (CONVERSIONS * CYCLES + 1.5) * period
     data = " ".join(f"data[{bit}]" for bit in BITS)
     readout = codes.readout_commands("codes.txt")
+    sampling = "\n".join(SAMPLING.format(index=index, threshold=vdd / 2, start=f"{first:.6e}", after=HELD_AFTER)
+                         for index in range(1, CONVERSIONS + 1))
     return DECK.format(
         corner=environment["SIGNOFF_CORNER"], header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
         root=ROOT, vdd=vdd, vref=vref, high=f"{period / 2 - 1e-9:.6e}", period=f"{period:.6e}",
         release=f"{release:.6e}", release_end=f"{release + 1e-9:.6e}", half_amplitude=f"{half_amplitude:.6f}",
-        minus_half_amplitude=f"{-half_amplitude:.6f}", tone=TONE_HZ, phase=17.0,
+        minus_half_amplitude=f"{-half_amplitude:.6f}", tone=TONE_HZ, phase=PHASE_DEG,
         dac_p=" ".join(f"dac_p[{bit}]" for bit in BITS), dac_n=" ".join(f"dac_n[{bit}]" for bit in BITS), data=data,
-        saved=codes.saved_nodes() + (" i(vdd) i(vref)" if power else ""), stop=f"{stop:.6e}", readout=readout,
+        saved=codes.saved_nodes() + (" i(vdd) i(vref)" if power else " sample xadc.top_p xadc.top_n"),
+        stop=f"{stop:.6e}", readout=readout, sampling="" if power else sampling,
         steps=time_points(first, period),
         power=POWER.format(start=f"{first:.6e}", end=f"{first + CONVERSIONS * CYCLES * period:.6e}") if power else "")
 
 
 def run(folder, text):
-    (folder / "adc.sp").write_text(text)
     (folder / "sar_cosim.vvp").unlink(missing_ok=True)
     (folder / "sar_cosim.vvp").symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
     started = time.time()
-    with open(folder / "adc.log", "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    log = (folder / "adc.log").read_text(errors="replace")
-    bad = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|aborted|timestep too small|singular matrix", line)]
-    if done.returncode != 0 or bad:
-        sys.exit(f"adc: ngspice failed ({bad[0] if bad else 'exit code %d' % done.returncode}); see {folder}/adc.log")
+    try:
+        log = blocks.simulate(folder, "adc", text)
+    except RuntimeError as error:
+        sys.exit(f"adc: {error}")
     print(f"ngspice took {time.time() - started:.0f} s")
     return log
 
 
-def measured(log, name):
-    """The one value that a meas line of this name printed in the log."""
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise ValueError(f"the log has {len(found)} values of {name}, not one")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise ValueError(f"{name} is {found[0]!r}, not a number") from None
+measured = blocks.measured
+
+
+def sampling(log, valid_times, period):
+    """Sampling instants (s) and held differences (V) of the conversions whose codes came at valid_times.
+
+    Each conversion samples ten clock cycles before its code, so the last
+    sampling instant ahead of each valid edge must lie within one conversion.
+    """
+    instants, held = [], []
+    falls = [measured(log, f"sample_fall_{index}") for index in range(1, CONVERSIONS + 1)]
+    for index, when in enumerate(valid_times, 1):
+        before = [fall for fall in falls if fall < when]
+        if not before or when - before[-1] > CYCLES * period:
+            raise ValueError(f"no sampling instant within a conversion before code {index}")
+        number = falls.index(before[-1]) + 1
+        instants.append(before[-1])
+        held.append(measured(log, f"held_p_{number}") - measured(log, f"held_n_{number}"))
+    return numpy.array(instants), numpy.array(held)
+
+
+def held_phase(held):
+    """Phase (rad) of the held sine at the first conversion, one tone period over the record."""
+    angle = 2 * math.pi * numpy.arange(len(held)) / len(held)
+    basis = numpy.column_stack([numpy.sin(angle), numpy.cos(angle), numpy.ones_like(angle)])
+    (sine, cosine, _), *_ = numpy.linalg.lstsq(basis, held, rcond=None)
+    if math.hypot(sine, cosine) < 0.1 * numpy.ptp(held):
+        raise ValueError("the held values do not follow the sine")
+    return math.atan2(cosine, sine)
+
+
+def model_agreement(folder, environment, instants, held):
+    """Worst difference (LSB) of the model's codes, noise off, from the transistor codes of the same sine.
+
+    The model's sine takes the phase of the held values, which lag the source
+    through the 1 kOhm and the switch, at the first sampling instant.
+    """
+    extracted = blocks.extract(folder / "blocks", environment, noise=False)
+    parameters = blocks.model_parameters(extracted, noise=False)
+    phase = held_phase(held)
+    source = 2 * math.pi * TONE_HZ * instants[0] + math.radians(PHASE_DEG)
+    lag = math.remainder(source - phase, 2 * math.pi) / (2 * math.pi * TONE_HZ)
+    runs = folder / "model"
+    program = model.compile_model(runs)
+    amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
+    model_codes = model.run_model(program, runs, "agreement", parameters, CONVERSIONS, 1, amplitude,
+                                  float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VREF"]),
+                                  phase=phase)
+    return model_codes, lag
 
 
 def supply_power(log, vdd, vref):
@@ -176,6 +229,20 @@ def main():
     amplitude, _, offset, residuals = sinefit.fit(times, values, TONE_HZ)
     print(f"fit: amplitude {amplitude:.2f} LSB, offset {offset:.2f} LSB")
     print(f"code_error_lsb = {max(abs(value) for value in residuals):.4f}")
+
+    period = 1 / CLOCK_HZ
+    try:
+        instants, held = sampling(log, times, period)
+        model_codes, lag = model_agreement(folder, os.environ, instants, held)
+    except (ValueError, RuntimeError, OSError, KeyError) as error:
+        sys.exit(f"adc: {error}")
+    first = (RESET_CYCLES + 1) * period
+    edges = instants - (first + (numpy.arange(CONVERSIONS) * CYCLES + 3) * period)
+    print(f"sampling instants {1e9 * edges.min():.3f} to {1e9 * edges.max():.3f} ns after the clock edge of cycle 3")
+    print(f"held top plates lag the source by {1e9 * lag:.2f} ns")
+    print("model codes, noise off: " + " ".join(str(code) for code in model_codes))
+    differences = numpy.abs(numpy.array(values) - model_codes)
+    print(f"model_error_lsb = {differences.max():.0f}")
 
 
 if __name__ == "__main__":

@@ -69,7 +69,7 @@ def simulate(folder, name, text):
 
 def measured(log, name):
     """The one value that a meas, print or echo line of this name left in the log."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    found = re.findall(rf"(?m)^{re.escape(name)}[ \t]*=[ \t]*(\S+)", log)
     if len(found) != 1:
         raise ValueError(f"the log has {len(found)} values of {name}, not one")
     try:
