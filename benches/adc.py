@@ -25,6 +25,7 @@ FULL_SCALE = 2.4          # differential peak to peak
 LEVEL_DBFS = -1.0
 RESET_CYCLES = 10         # supply ramp and reset before the first conversion
 BITS = range(9, -1, -1)
+TONE_POINTS = 20          # conversions in one period of the tone
 PHASE_DEG = 17.0
 HELD_AFTER = 35e-9        # read the held top plates once the switch has opened, before the first decision
 
@@ -165,8 +166,8 @@ def sampling(log, valid_times, period):
 
 
 def held_phase(held):
-    """Phase (rad) of the held sine at the first conversion, one tone period over the record."""
-    angle = 2 * math.pi * numpy.arange(len(held)) / len(held)
+    """Phase (rad) of the held sine at the first conversion, TONE_POINTS conversions a tone period."""
+    angle = 2 * math.pi * numpy.arange(len(held)) / TONE_POINTS
     basis = numpy.column_stack([numpy.sin(angle), numpy.cos(angle), numpy.ones_like(angle)])
     (sine, cosine, _), *_ = numpy.linalg.lstsq(basis, held, rcond=None)
     if math.hypot(sine, cosine) < 0.1 * numpy.ptp(held):
@@ -188,9 +189,9 @@ def model_agreement(folder, environment, instants, held):
     runs = folder / "model"
     program = model.compile_model(runs)
     amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
-    model_codes = model.run_model(program, runs, "agreement", parameters, CONVERSIONS, 1, amplitude,
+    model_codes = model.run_model(program, runs, "agreement", parameters, TONE_POINTS, 1, amplitude,
                                   float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VREF"]),
-                                  phase=phase)
+                                  phase=phase, conversions=len(held))
     return model_codes, lag
 
 

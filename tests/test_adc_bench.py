@@ -71,7 +71,59 @@ def test_deck_drives_minus_one_dbfs_in_opposite_phases():
     assert amplitudes["p"] == pytest.approx(-amplitudes["n"])
     differential_peak = amplitudes["p"] - amplitudes["n"]
     assert 20 * math.log10(differential_peak / 1.2) == pytest.approx(-1.0, abs=0.01)
-    assert "meas tran" not in text
+    assert "avg i(" not in text
+
+
+def test_deck_reads_every_sampling_instant_after_release():
+    text = adc.deck(ENVIRONMENT, power=False)
+    falls = re.findall(r"(?m)^meas tran sample_fall_(\d+) when v\(sample\)=0\.9 fall=(\d+) td=(\S+)$", text)
+    assert [int(index) for index, _, _ in falls] == list(range(1, adc.CONVERSIONS + 1))
+    assert all(index == fall and float(start) == pytest.approx(FIRST) for index, fall, start in falls)
+    assert "sample_fall" not in adc.deck(ENVIRONMENT, power=True)
+
+
+def sampling_log(phase, falls, amplitude=0.5):
+    lines = []
+    for index, fall in enumerate(falls, 1):
+        held = amplitude * math.sin(2 * math.pi * (index - 1) / adc.TONE_POINTS + phase)
+        lines += [f"sample_fall_{index}       =  {fall:.6e}", f"held_p_{index} = {0.6 + held / 2:.9f}",
+                  f"held_n_{index} = {0.6 - held / 2:.9f}"]
+    return "\n".join(lines) + "\n"
+
+
+def conversion_falls():
+    return [FIRST + (index * adc.CYCLES + 3) * PERIOD + 1e-9 for index in range(adc.CONVERSIONS)]
+
+
+@pytest.mark.parametrize("phase", [0.3, -2.0])
+def test_held_phase_of_a_known_sine(phase):
+    falls = conversion_falls()
+    valid = [fall + 10 * PERIOD for fall in falls]
+    instants, held = adc.sampling(sampling_log(phase, falls), valid, PERIOD)
+    assert instants == pytest.approx(falls)
+    assert held[5] == pytest.approx(0.5 * math.sin(2 * math.pi * 5 / 20 + phase), abs=1e-8)
+    assert adc.held_phase(held) == pytest.approx(phase, abs=1e-6)
+
+
+def test_codes_are_matched_to_their_own_sampling_instant():
+    # a code that comes more than a conversion after the last instant has none
+    falls = conversion_falls()
+    valid = [fall + 10 * PERIOD for fall in falls]
+    valid[-1] += 3 * adc.CYCLES * PERIOD
+    with pytest.raises(ValueError, match="no sampling instant"):
+        adc.sampling(sampling_log(0.3, falls), valid, PERIOD)
+
+
+def test_missing_sampling_instant_fails():
+    falls = conversion_falls()
+    log = sampling_log(0.3, falls).replace("sample_fall_7 ", "sample_fall_x ")
+    with pytest.raises(ValueError):
+        adc.sampling(log, [fall + 10 * PERIOD for fall in falls], PERIOD)
+
+
+def test_held_values_that_are_no_sine_fail():
+    with pytest.raises(ValueError, match="sine"):
+        adc.held_phase([0.0, 1.0] * 10)
 
 
 def test_power_deck_measures_over_twenty_conversions():
