@@ -20,7 +20,22 @@ ngspice run uses one thread, and no bench reads another bench's results.
        cycles, and counts 20 conversions of a 20 kHz sine at -1 dBFS from the
        first one after release. It prints code_error_lsb, the worst distance of
        a code from the best-fit sine (three-parameter fit at the known
-       frequency, benches/sinefit.py).
+       frequency, benches/sinefit.py). It then simulates the DAC weights,
+       the track-and-hold terms and the comparator's offset at its corner,
+       runs the real-number model with noise off on the same sine, with the
+       phase of the held top plates, and prints model_error_lsb, the worst
+       difference between the model's codes and the transistors' (doc/model.rst).
+   * - model
+     - command, every corner
+     - benches/model.py simulates the blocks at its corner (benches/dac_weights.sp,
+       track_hold.sp, comparator_noise.sp and offset.sp, adapted to the
+       signoff header and netlist), writes the model's parameters and runs
+       the model with the SAR RTL in Icarus. It prints noise_uv (2^18
+       conversions at bin 13109, noise within 50 Hz of the tone referred to
+       the input), sndr_db (worst of ten mismatch draws on 2^14 conversions),
+       hd3_db, noise_sync_uv (bin 13107, for the datasheet) and every
+       parameter it used. The comparator's noise is the .noise estimate, and
+       the output says so.
    * - power
      - command, tt
      - The same deck, which also averages the vdd and vref source currents over
@@ -51,14 +66,20 @@ ngspice run uses one thread, and no bench reads another bench's results.
      - benches/track_hold.sp holds 15 DC levels across a -1 dBFS sine, each
        tracked for 577 ns as in a conversion, and benches/track_hold.py fits
        the odd part of the held transfer curve. It prints the model's terms
-       (gain, c3_per_v2, c5_per_v4) and hd3_db and hd5_db. No row uses it. The model
-       bench will take the same terms.
+       (gain, c3_per_v2, c5_per_v4) and hd3_db and hd5_db. No row uses it
+       directly. The model and adc benches run the same deck at their corner.
    * - comparator_noise
      - deck, design only
      - benches/comparator_noise.sp prints the comparator's input-referred
        noise, an estimate from .noise at the mid-integration operating point
-       over the noise bandwidth 1/(2T). No row uses it yet. The model bench
-       will take the same estimate.
+       over the noise bandwidth 1/(2T). No row uses it directly. The model
+       bench runs the same deck at its corner.
+   * - dac_weights
+     - deck, design only
+     - benches/dac_weights.sp prints each side's top-plate total and each
+       bit's share of it, from AC runs with the switches open and the
+       comparator on the top plates. The model and adc benches run the same
+       deck at their corner.
 
 The inputs are driven from ideal sines through 1 kOhm, the reference through
 10 Ohm, and the clock and reset as pulses with 1 ns edges through 50 Ohm. The

@@ -1,0 +1,241 @@
+Real-number model
+=================
+
+The model (model/kotrel_model.sv) replaces the five analog blocks of
+kotrel_analog with a few lines of real arithmetic, so that the SAR logic
+(rtl/sar_logic.sv) can convert hundreds of thousands of samples in Icarus. The
+noise and SNDR rows of the specification are judged on it. Its parameters are
+not typed in. The model bench simulates the blocks at its own corner through
+the signoff header and netlist, writes a parameter file, and only then runs
+the model, so a change in a schematic or in the drawn comparator reaches the
+noise and SNDR figures.
+
+Equations
+---------
+
+At the falling edge of sample, the model holds the differential input
+x = inp - inn through the track-and-hold's odd terms and adds the sampling
+noise, and it keeps the bottom-plate bits it saw at that moment::
+
+    d = gain x + cubic x^3 + quintic x^5 + n_s          n_s ~ N(0, sampling_noise)
+
+At each rising edge of cmp_clk it forms the top-plate difference from charge
+sharing, with every bottom plate taken as settled at vref or vss::
+
+    r = d + (vref - vss) * sum_k cap_pk (p_k - p0_k) / total_p
+          - (vref - vss) * sum_k cap_nk (n_k - n0_k) / total_n
+
+    total = sum_k cap_k + dummy + parasitic
+
+where p_k and n_k are the dac_p and dac_n bits now and p0_k and n0_k those at
+the sampling instant. The comparator decides cmp = 1 when
+r - comparator_offset + n_c > 0, with a fresh n_c ~ N(0, comparator_noise) at
+every edge, and cmp follows 5 ns later and holds, as the SR latch does.
+
+With mismatch_seed not zero, each of the 2^k units of bit k gets its own
+factor 1 + mim_sigma N(0, 1), and the bit takes their mean, so a bit's
+relative error shrinks with the root of its size. The dummy units draw too.
+Sampling and comparator noise use two separate streams from noise_seed.
+
+The testbench (benches/model_tb.sv) gives conversion k the input
+amplitude sin(2 pi ((bin k) mod points) / points + phase), computed from the
+index and never from simulated time, because a 5.2 MHz clock has no exact
+period in Verilog time and the drift alone spoils the noise figure.
+
+Parameters
+----------
+
+benches/model.py runs four block decks in $SIGNOFF_DIR/blocks. Three are the
+committed design benches, read and adapted by benches/blocks.py: their
+.include and .lib lines give way to $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as
+signoff does for a deck bench, and their own vdd is dropped, so the model bench
+and ``signoff sim`` of the design bench run the same text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 50
+
+   * - Model parameter
+     - Deck
+     - Method
+   * - cap_p9..cap_p0, cap_n9..cap_n0, dummy, parasitic (fF)
+     - benches/dac_weights.sp
+     - Both arrays held with their switches open, the comparator and latch on
+       the top plates, clock low, bottom plates on ideal sources. An AC run at
+       1 MHz with 1 A into a top plate gives its total, Im(I/V)/omega. A 1 V
+       AC step on one bottom plate moves the top plate by that bit's share of
+       the total, and the share times the total is the bit. The dummy cannot
+       be driven alone and is taken equal to bit 0. The parasitic is the rest
+       of the total, so it holds the top wire, the switch and the comparator
+       input.
+   * - gain, cubic, quintic
+     - benches/track_hold.sp
+     - 15 DC levels across a -1 dBFS sine, each tracked for 577 ns and held by
+       the buffered sample edge, fitted by benches/track_hold.py (odd part of
+       one side's held curve, d(x) = gain x + c3 x^3 + c5 x^5).
+   * - comparator_noise
+     - benches/comparator_noise.sp
+     - .noise estimate: the integration time from a short transient, the
+       input-referred white density at the mid-integration operating point,
+       and the noise over the bandwidth 1/(2 tint).
+   * - comparator_offset
+     - benches/offset.sp
+     - Bisection of the decision threshold to 0.05 mV, no mismatch.
+   * - sampling_noise
+     - (from dac_weights)
+     - sqrt(kT/C_p + kT/C_n) with each side's simulated total and the corner's
+       temperature. A single capacitor sampled through a resistive network
+       holds kT/C whatever the resistance, so no .noise run is needed.
+   * - mim_sigma
+     - (kit files)
+     - The kit's MIM mismatch coefficient sw_mm_cmim (4.7e-3, in the combined
+       models' models_global.spice) over sqrt((w + dw)(l + dw)), with w and l
+       of the cdac units in $SIGNOFF_NETLIST and the edge growth
+       sw_cap_mim_dw of the corner's parameters_cap file. The bench prints the
+       value and the files.
+
+The parameter file lists all 33 names in the model's order. The model stops on
+a missing, repeated, unknown or unreadable line, and so does
+blocks.read_parameters.
+
+Spectra
+-------
+
+benches/spectrum.py works on coherent records, so it needs no window. Each
+bin's one-sided power is taken from the FFT of the codes, the tone's amplitude
+in codes is the fitted amplitude, and the fitted gain is that amplitude over
+the input's differential peak (1.0695 V at -1 dBFS).
+
+noise_uv
+    2^18 conversions at bin 13109 (20002.7 Hz), comparator and sampling noise
+    on, nominal array. The figure is the rms of the bins within 50 Hz of the
+    tone (32 bins each side, 48.8 Hz), the tone's own bin left out, divided by
+    the fitted gain. The nominal array is enough here, because at bin 13109
+    the images of the mismatch errors fall outside the band.
+
+sndr_db
+    2^14 conversions at bin 819 (19995.1 Hz), noise on, with unit mismatch
+    under the fixed seeds 1 to 10. The SNDR is the tone's power over all other
+    bins but DC. The worst of the ten draws is printed.
+
+hd3_db
+    The third harmonic of the noise record, relative to the tone. The bench
+    also prints track_hold_hd3_db, the same harmonic predicted from the fit
+    alone.
+
+noise_sync_uv
+    The noise_uv method at bin 13107 (19999.7 Hz, just off fs/20), for the
+    datasheet. A record of 2^18 takes about a minute in Icarus, so ten draws
+    would take eleven minutes a corner. The bench runs the nominal array and
+    the worst SNDR draw only, and prints the larger.
+
+The band is only a noise figure if no harmonic of the quantizer folds into
+it. spectrum.check_bin folds every harmonic up to order 5000 and refuses a bin
+on which one lands within 50 Hz of the tone. 20 x 13109 = 2^18 + 36, so the
+19th and 21st harmonics of bin 13109 land 36 bins (55 Hz) away, and the bin
+passes. 20 x 13107 = 2^18 - 4 puts them 4 bins (6.1 Hz) from the tone, and the
+noise figure refuses bin 13107. Only noise_sync_uv reads it, on purpose.
+
+Two checks make sure the chain reads what it should. An ideal 10-bit quantizer
+on a 2^18 record at bin 13109 reads 5.3 uV in the band, against the 15 uV that
+its error would give if it were white (tests/test_spectrum.py). The model with
+exact binary units, no parasitic and noise off (tests/cases/ideal_quantizer.params)
+gives exactly the ideal quantizer's codes on a 2^14 record
+(tests/test_model.py), so its sine is coherent. One hand run of that model at
+2^18 and bin 13109 matched the ideal quantizer code for code and read
+5.30 uV.
+
+Results
+-------
+
+All figures come from the model, with parameters from the schematic DAC,
+switch and drivers and the extracted comparator, latch and kit buffers, in one
+run of ``signoff sim signoff/kotrel.toml model --corner tt,ss_cold,ff_hot -j 3``.
+
+RESULTS_TABLE
+
+Sensitivity
+-----------
+
+At tt, scaling the comparator noise in the model (same parameters otherwise)
+gives the figures below. The noise row fails only above about 2.35 times the
+drawn comparator's 0.466 mV, that is 1.1 mV, or 5.5 times its noise power, and
+2.5 times the power of the 0.7 mV that the noise budget allows. SNDR goes
+first, near 2.2 times.
+
+==================  ===============  ==================================
+Comparator noise    noise_uv (2^18)  SNDR, nominal array (2^14, dB)
+==================  ===============  ==================================
+0                   6.2              61.32
+0.466 mV (x1)       17.5             59.47
+x2                  27.0             56.61
+x2.5                31.1             55.46
+x3                                   54.41
+==================  ===============  ==================================
+
+The comparator's noise is also the only dither of the quantizer. With none,
+the band at bin 13109 holds only the 6.2 uV of high-order harmonics.
+
+The DAC's range is a much sharper lever. Extra capacitance on both top plates
+shrinks every bit step, and once the -1 dBFS peak needs more than the 512
+codes of a half range, the codes clip. At tt (2^14, noise on, nominal array):
+
+=====================  =======  ===============  =========
+Extra top-plate load   Codes    Amplitude (LSB)  SNDR (dB)
+=====================  =======  ===============  =========
+0                      35-988   476.5            59.47
+150 fF                 9-1014   501.8            59.84
+250 fF                 0-1023   517.6            47.30
+300 fF                 0-1023   523.9            39.61
+500 fF                 0-1023   543.5            28.74
+990 fF                 0-1023   573.9            20.71
+=====================  =======  ===============  =========
+
+The planted fault fault_circuit_model types the estimated top-plate wire load
+in xschem/cdac.py as 1100 fF instead of 110 fF (an extra zero) and writes the
+array out again. The model bench then reads a top-plate total of 3818 fF at
+tt and an attenuation of 0.709, and its sndr_db falls to 20.71 dB at tt,
+23.84 dB at ss_cold and 18.01 dB at ff_hot, against the 56 dB row. These
+figures come from ``signoff sim signoff/kotrel.toml model`` on a patched copy
+of the tree (tt and ss_cold together, ff_hot alone). The fault names the sndr
+row, because noise_uv stays within its limit there (11.4 uV to 13.0 uV).
+
+Model agreement
+---------------
+
+The adc bench checks the model against the transistors at its own corner. It
+simulates dac_weights, track_hold and offset there (noise is not needed),
+runs the model with noise off on the same 20 conversions, and prints
+model_error_lsb, the worst difference of a code.
+
+The model must see the same sine. The transistor bench samples its source
+through 1 kOhm and the switch, and the switch opens a little after the
+sample signal falls, so the held value does not belong to the instant at
+which sample crosses vdd/2. The bench therefore measures both. It reads the
+20 falling crossings of sample (0.96 ns after the clock edge of cycle 3 at
+tt), and the two top plates 35 ns after each, before the first decision. A
+fit of the 20 held differences gives the phase of the held sine at the first
+conversion, which goes to model_tb as +phase with 20 points and bin 1. The
+difference from the source's phase at the crossing is printed as a lag. At
+tt the held values lag by -1.36 ns, that is, they match the source 1.36 ns
+after the crossing, so the switch opens that much later than the RC lag of
+the track network. The phase matters, because where the sine is steepest
+7 ns is 0.4 LSB.
+
+One run of ``signoff sim signoff/kotrel.toml adc --corner tt`` (transistors,
+schematic DAC, switch and drivers, extracted comparator, latch and kit
+buffers) printed code_error_lsb = 0.2982 and model_error_lsb = 0: the model
+gave the same 20 codes. The bench took 9.0 minutes, of which ngspice took
+472 s and the block decks about 65 s.
+
+ADC_CORNERS
+
+What the model leaves out
+-------------------------
+
+The model takes every bottom plate as settled at vref or vss, so driver
+strength, DAC settling, reference droop and a driver tied to the wrong rail
+are seen only by the adc bench. It has no comparator kickback, memory or
+metastability, and no noise from the reference, drivers or switch (0.1 mV in
+the noise budget). The comparator noise is a .noise estimate and white from
+one decision to the next.
