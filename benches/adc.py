@@ -175,6 +175,14 @@ def held_phase(held):
     return math.atan2(cosine, sine)
 
 
+def model_error(transistor_codes, model_codes):
+    """The worst difference of a code (LSB), either way."""
+    transistor_codes, model_codes = numpy.asarray(transistor_codes), numpy.asarray(model_codes)
+    if transistor_codes.shape != model_codes.shape or transistor_codes.size == 0:
+        raise ValueError(f"{transistor_codes.size} transistor codes against {model_codes.size} model codes")
+    return int(numpy.abs(transistor_codes - model_codes).max())
+
+
 def model_agreement(folder, environment, instants, held):
     """Worst difference (LSB) of the model's codes, noise off, from the transistor codes of the same sine.
 
@@ -242,8 +250,11 @@ def main():
     print(f"sampling instants {1e9 * edges.min():.3f} to {1e9 * edges.max():.3f} ns after the clock edge of cycle 3")
     print(f"held top plates lag the source by {1e9 * lag:.2f} ns")
     print("model codes, noise off: " + " ".join(str(code) for code in model_codes))
-    differences = numpy.abs(numpy.array(values) - model_codes)
-    print(f"model_error_lsb = {differences.max():.0f}")
+    try:
+        error = model_error(values, model_codes)
+    except ValueError as problem:
+        sys.exit(f"adc: {problem}")
+    print(f"model_error_lsb = {error}")
 
 
 if __name__ == "__main__":

@@ -52,6 +52,14 @@ def run_model(program, folder, name, parameters, points, tone_bin, amplitude, vd
     return spectrum.read_codes(codes_file, conversions)
 
 
+def worst_draw(sndr_by_seed):
+    """The seed with the lowest SNDR and that SNDR."""
+    if not sndr_by_seed:
+        raise ValueError("no SNDR draws")
+    seed = min(sndr_by_seed, key=sndr_by_seed.get)
+    return seed, sndr_by_seed[seed]
+
+
 def print_parameters(extracted, sigma, source):
     print("Parameters from the block simulations at this corner:")
     print("  comparator noise: an estimate from .noise at the mid-integration operating point over 1/(2 tint), "
@@ -111,10 +119,10 @@ def main():
         codes = run_model(program, runs, f"sndr_{seed}", parameters, SNDR_POINTS, SNDR_BIN, AMPLITUDE, vdd, vref)
         draws[seed] = spectrum.Spectrum(codes, SNDR_BIN, RATE).sndr_db
         print(f"  mismatch seed {seed}: SNDR {draws[seed]:.2f} dB")
-    worst = min(draws, key=draws.get)
+    worst, sndr = worst_draw(draws)
     print(f"sndr records: {SNDR_POINTS} conversions at bin {SNDR_BIN} ({SNDR_BIN * RATE / SNDR_POINTS:.1f} Hz), "
           f"noise on, worst of {len(draws)} mismatch seeds is seed {worst}, {time.time() - step:.0f} s")
-    print(f"sndr_db = {draws[worst]:.2f}")
+    print(f"sndr_db = {sndr:.2f}")
 
     # Near-synchronous tone for the datasheet. A record of 2^18 takes about a
     # minute, so only the nominal array and the worst SNDR draw are run.

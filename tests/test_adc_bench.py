@@ -131,3 +131,17 @@ def test_power_deck_measures_over_twenty_conversions():
     start, end = map(float, re.search(r"meas tran vdd_current avg i\(vdd\) from=(\S+) to=(\S+)", text).groups())
     assert start == pytest.approx(FIRST)
     assert end - start == pytest.approx(adc.CONVERSIONS * adc.CYCLES * PERIOD)
+
+
+def test_model_error_is_the_worst_difference_either_way():
+    transistor = [500, 600, 700, 800]
+    assert adc.model_error(transistor, [500, 602, 699, 800]) == 2
+    assert adc.model_error(transistor, [500, 598, 701, 800]) == 2
+    assert adc.model_error(transistor, [501, 600, 700, 797]) == 3
+    assert adc.model_error(transistor, transistor) == 0
+
+
+@pytest.mark.parametrize("model_codes", [[500, 600, 700], [], [500, 600, 700, 800, 900]])
+def test_model_codes_of_another_length_fail(model_codes):
+    with pytest.raises(ValueError):
+        adc.model_error([500, 600, 700, 800], model_codes)
