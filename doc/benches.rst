@@ -125,6 +125,11 @@ ss_cold    775 s                          0.354
 ff_hot     760 s                          0.476
 =========  =============================  ===============
 
+The model bench took 301 s at tt, 301 s at ss_cold and 293 s at ff_hot in one
+run of ``signoff sim signoff/kotrel.toml model --corner tt,ss_cold,ff_hot -j 3``,
+on one thread each (doc/model.rst). The adc bench, which now also runs three
+block decks and the model, took 9.0 minutes at tt, 472 s of it in ngspice.
+
 One run of ``.ci/run`` on a clean clone of commit 04b1033, with an empty HOME
 and nothing else running, took 1102 s from start to exit, inside the 30 minute
 aim. The adc runs at the three corners set the pace, and the circuit fault

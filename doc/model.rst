@@ -152,7 +152,43 @@ All figures come from the model, with parameters from the schematic DAC,
 switch and drivers and the extracted comparator, latch and kit buffers, in one
 run of ``signoff sim signoff/kotrel.toml model --corner tt,ss_cold,ff_hot -j 3``.
 
-RESULTS_TABLE
+The bench took 301 s at tt, 301 s at ss_cold and 293 s at ff_hot on one
+thread each, of which the block decks took 65 s to 70 s, the noise record
+about a minute, the ten SNDR draws 46 s and the two near-synchronous records
+two minutes.
+
+=============================  ========  ========  ========
+Figure                         tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+noise_uv                       17.47     16.16     17.36
+sndr_db, worst of ten          59.41     59.54     58.90
+hd3_db                         -90.81    -83.59    -80.88
+noise_sync_uv                  27.55     25.02     35.65
+noise_sync_uv, nominal array   23.79     24.28     24.27
+sndr_nominal_db (2^18 record)  59.51     59.64     59.14
+Fitted amplitude (LSB)         476.49    471.63    483.15
+comparator_noise_mv            0.4662    0.4414    0.5225
+Integration time (ns)          3.324     4.692     2.543
+sampling_noise_uv              54.14     45.40     66.43
+gain                           1.000026  1.0004    1.0001
+cubic_per_v2                   0.00118   -0.00129  -0.00011
+quintic_per_v4                 -0.00092  0.00074   0.00029
+track_hold_hd3_db              -88.47    -83.77    -81.19
+offset_mv                      -0.0244   -0.0244   0.0244
+Unit (fF)                      2.645     3.457     1.981
+Top-plate parasitic, p (fF)    119.18    119.36    119.03
+Top-plate total, p (fF)        2827.7    3658.9    2147.8
+attenuation_p                  0.95692   0.96643   0.94366
+mim_sigma_pct                  0.4087    0.3775    0.4455
+=============================  ========  ========  ========
+
+The noise row (at most 30 uV) and the sndr row (at least 56 dB) are met at
+every corner, and so is the 58 dB stretch row, by 0.9 dB at ff_hot. The worst
+SNDR draws were seeds 3, 7 and 10, and every draw stays within 0.25 dB of the
+nominal array.
+The near-synchronous tone reads 24 uV with the nominal array at every corner,
+and 35.65 uV at ff_hot with seed 10, over the 30 uV that the noise row allows
+at bin 13109. The datasheet should carry that case as it is.
 
 Sensitivity
 -----------
@@ -228,7 +264,23 @@ buffers) printed code_error_lsb = 0.2982 and model_error_lsb = 0: the model
 gave the same 20 codes. The bench took 9.0 minutes, of which ngspice took
 472 s and the block decks about 65 s.
 
-ADC_CORNERS
+The same bench at ss_cold and ff_hot (``signoff sim signoff/kotrel.toml adc
+--corner ss_cold,ff_hot -j 2``) printed:
+
+=======  ==============  ===============  ============  ===============
+Corner   code_error_lsb  model_error_lsb  Lag (ns)      ngspice time (s)
+=======  ==============  ===============  ============  ===============
+tt       0.2982          0                -1.36         472
+ss_cold  0.3541          0                -4.90         516
+ff_hot   0.4757          1                -0.68         508
+=======  ==============  ===============  ============  ===============
+
+At ff_hot four of the 20 codes differ by one, two high and two low, so the
+row is met with no margin. The transistors' fitted amplitude is 483.46 LSB
+and the model's 483.14 LSB, 0.07 % less. The held top plates of the same run
+follow the source within 0.02 % in amplitude, so the difference lies in the
+DAC steps (the bottom plates' swing or the total that the AC run gives), not in
+sampling.
 
 What the model leaves out
 -------------------------
