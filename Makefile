@@ -63,7 +63,7 @@ $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_logic.sv benches/sar_cosim.sv
 # One conversion run at typical, which prints its codes
 run: build
 	signoff sim signoff/kotrel.toml adc --corner tt
-	@grep -h '^conversion\|^fit\|code_error_lsb' $(BUILD)/signoff/kotrel.sim.adc/spec/adc/tt/command.log
+	@grep -h '^conversion\|^fit\|code_error_lsb\|model_error_lsb' $(BUILD)/signoff/kotrel.sim.adc/spec/adc/tt/command.log
 
 test: build
 	python3 -m pytest -q tests
@@ -93,7 +93,7 @@ crossings: build
 	exit $$status
 
 # Whole ADC at tt with three fixed-seed mismatch samples and one without, outside CI (about 10 minutes on 4 cores).
-# signoff sim exits 1 while model_agreement, a row of the same bench, has no model to read.
+# signoff sim exits 1 if a sample misses model_agreement, a row of the same bench, which compares it with the nominal model.
 mismatch: build
 	@status=0; signoff sim benches/mismatch.toml adc --corner tt -j 4 --out $(BUILD)/mismatch || status=1; \
 	cat $(BUILD)/mismatch/spec/table.md; exit $$status

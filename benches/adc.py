@@ -184,10 +184,11 @@ def model_error(transistor_codes, model_codes):
 
 
 def model_agreement(folder, environment, instants, held):
-    """Worst difference (LSB) of the model's codes, noise off, from the transistor codes of the same sine.
+    """The model's codes, noise off, for the bench's sine, and the lag (s) of the held values behind the source.
 
-    The model's sine takes the phase of the held values, which lag the source
-    through the 1 kOhm and the switch, at the first sampling instant.
+    The model's sine takes the phase of the held values at the first sampling
+    instant, since the switch opens a little after sample falls and the track
+    network lags the source.
     """
     extracted = blocks.extract(folder / "blocks", environment, noise=False)
     parameters = blocks.model_parameters(extracted, noise=False)
