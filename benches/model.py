@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Kotrel model bench: block parameters at the corner, then noise and SNDR from the real-number model."""
 
-import math
 import os
 import pathlib
 import subprocess
