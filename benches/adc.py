@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -33,7 +34,7 @@ DECK = """\
 * Kotrel whole ADC at {corner}
 .include "{header}"
 .include "{netlist}"
-.include "{root}/build/xschem/kotrel_analog.top.spice"
+.include "{top}"
 .include "{root}/benches/sar_io.spice"
 
 * supplies: vdd and the logic ramp together, the reference comes through 10 Ohm
@@ -88,6 +89,14 @@ POWER = """\
 meas tran vdd_current avg i(vdd) from={start} to={end}
 meas tran vref_current avg i(vref) from={start} to={end}"""
 
+# one meter in each block's supply, placed inside the macro's top level
+TOP = ROOT / "build/xschem/kotrel_analog.top.spice"
+METERED_TOP = "kotrel_analog.metered.spice"
+BLOCK = re.compile(r"x_(switch|driver|dac|comparator|latch)(_[pn])?")
+SUPPLIES = ("vdd", "vref")
+METER = """\
+meas tran {name}_current avg i(v.xadc.vmeter_{name}) from={start} to={end}"""
+
 
 def time_points(first, period):
     """Corners for Vsteps through every sampling edge and every decision.
@@ -108,7 +117,46 @@ def time_points(first, period):
     return "\n+ ".join(corners)
 
 
-def deck(environment, power):
+def metered_top(text):
+    """The top level with a 0 V meter between each supply and each block it feeds.
+
+    Returns the netlist and the meters as (supply, block) pairs. The p and n
+    halves of a block share one meter.
+    """
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    if not lines or not lines[0].startswith(".subckt kotrel_analog ") or ".ends" not in lines:
+        raise ValueError("not the kotrel_analog subcircuit")
+    meters = []
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        block = BLOCK.fullmatch(words[0])
+        supplies = [word for word in words[1:-1] if word in SUPPLIES]
+        if block is None:
+            if supplies:
+                raise ValueError(f"{words[0]} takes a supply but is no known block")
+            continue
+        for supply in supplies:
+            if (supply, block.group(1)) not in meters:
+                meters.append((supply, block.group(1)))
+        ports = [f"{word}_{block.group(1)}" if word in SUPPLIES else word for word in words[1:-1]]
+        lines[number] = " ".join([words[0], *ports, words[-1]])
+    if not meters:
+        raise ValueError("no block takes a supply")
+    end = lines.index(".ends")
+    lines[end:end] = [f"Vmeter_{supply}_{block} {supply} {supply}_{block} 0" for supply, block in meters]
+    return "\n".join(lines) + "\n", meters
+
+
+def power_deck(environment, folder):
+    """The deck of the power run, with its metered top level written into folder. Returns (deck, meters)."""
+    text, meters = metered_top(TOP.read_text())
+    (folder / METERED_TOP).write_text(text)
+    return deck(environment, True, meters), meters
+
+
+def deck(environment, power, meters=()):
     vdd = float(environment["SIGNOFF_VDD"])
     vref = float(environment["SIGNOFF_VREF"])
     period = 1 / CLOCK_HZ
@@ -126,10 +174,19 @@ def deck(environment, power):
         release=f"{release:.6e}", release_end=f"{release + 1e-9:.6e}", half_amplitude=f"{half_amplitude:.6f}",
         minus_half_amplitude=f"{-half_amplitude:.6f}", tone=TONE_HZ, phase=PHASE_DEG,
         dac_p=" ".join(f"dac_p[{bit}]" for bit in BITS), dac_n=" ".join(f"dac_n[{bit}]" for bit in BITS), data=data,
-        saved=codes.saved_nodes() + (" i(vdd) i(vref)" if power else " sample xadc.top_p xadc.top_n"),
+        top=METERED_TOP if meters else TOP,
+        saved=codes.saved_nodes() + (" i(vdd) i(vref)" + "".join(f" i(v.xadc.vmeter_{supply}_{block})" for supply, block in meters)
+                                     if power else " sample xadc.top_p xadc.top_n"),
         stop=f"{stop:.6e}", readout=readout, sampling="" if power else sampling,
         steps=time_points(first, period),
-        power=POWER.format(start=f"{first:.6e}", end=f"{first + CONVERSIONS * CYCLES * period:.6e}") if power else "")
+        power=power_measures(first, first + CONVERSIONS * CYCLES * period, meters) if power else "")
+
+
+def power_measures(start, end, meters):
+    """Mean supply currents over the conversions, of the two sources and of each block's meter."""
+    lines = [POWER.format(start=f"{start:.6e}", end=f"{end:.6e}")]
+    lines += [METER.format(name=f"{supply}_{block}", start=f"{start:.6e}", end=f"{end:.6e}") for supply, block in meters]
+    return "\n".join(lines)
 
 
 def run(folder, text):
@@ -204,6 +261,21 @@ def model_agreement(folder, environment, instants, held):
     return model_codes, lag
 
 
+def block_power(log, meters, vdd, vref):
+    """Power (uW) of each block from its meters, which must add up to the two sources' power."""
+    voltages = {"vdd": vdd, "vref": vref}
+    powers = {}
+    for supply, block in meters:
+        power = measured(log, f"{supply}_{block}_current") * voltages[supply] * 1e6
+        if power < 0:
+            raise ValueError(f"the {block} block returns {-power:.4g} uW to {supply}, so a meter is reversed")
+        powers[block] = powers.get(block, 0.0) + power
+    total = sum(supply_power(log, vdd, vref))
+    if abs(sum(powers.values()) - total) > 0.02 * total:
+        raise ValueError(f"the blocks draw {sum(powers.values()):.4g} uW, the sources deliver {total:.4g} uW")
+    return powers
+
+
 def supply_power(log, vdd, vref):
     """(vdd, vref) power in uW from the sources' mean currents, which are negative while they deliver."""
     powers = (-measured(log, "vdd_current") * vdd * 1e6, -measured(log, "vref_current") * vref * 1e6)
@@ -212,22 +284,31 @@ def supply_power(log, vdd, vref):
     return powers
 
 
+def print_power(log, meters, vdd, vref):
+    """Prints the analog power by supply and by block; returns the total in uW."""
+    vdd_power, vref_power = supply_power(log, vdd, vref)
+    for block, power in block_power(log, meters, vdd, vref).items():
+        print(f"{block}_power_uw = {power:.4g}")
+    print(f"vdd_power_uw = {vdd_power:.4g}")
+    print(f"vref_power_uw = {vref_power:.4g}")
+    print(f"analog_power_uw = {vdd_power + vref_power:.4g}")
+    return vdd_power + vref_power
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--power", action="store_true", help="print the analog supply and reference power")
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    log = run(folder, deck(os.environ, arguments.power))
-
     if arguments.power:
+        text, meters = power_deck(os.environ, folder)
+        log = run(folder, text)
         try:
-            vdd_power, vref_power = supply_power(log, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
+            print_power(log, meters, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
         except ValueError as error:
             sys.exit(f"adc: {error}")
-        print(f"vdd_power_uw = {vdd_power:.4g}")
-        print(f"vref_power_uw = {vref_power:.4g}")
-        print(f"analog_power_uw = {vdd_power + vref_power:.4g}")
         return
+    log = run(folder, deck(os.environ, False))
 
     conversions = codes.read(folder / "codes.txt")
     if len(conversions) < CONVERSIONS:

@@ -55,8 +55,9 @@ module model_tb;
         index = index + 1;
     end
 
+    // read in the middle of the valid cycle, where a gate-level netlist has settled too
     integer written = 0;
-    always @(posedge valid) begin
+    always @(negedge clk) if (valid === 1'b1) begin
         $fdisplay(codes_file, "%0d", data);
         written = written + 1;
         if (written == conversions) begin

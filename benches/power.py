@@ -154,18 +154,15 @@ def main():
         sys.exit(f"power: {error}")
 
     # Analog macro on transistors
-    log = adc.run(folder, adc.deck(os.environ, True))
+    text, meters = adc.power_deck(os.environ, folder)
+    log = adc.run(folder, text)
     try:
-        vdd_power, vref_power = adc.supply_power(log, float(os.environ["SIGNOFF_VDD"]),
-                                                 float(os.environ["SIGNOFF_VREF"]))
+        analog_power = adc.print_power(log, meters, float(os.environ["SIGNOFF_VDD"]),
+                                       float(os.environ["SIGNOFF_VREF"]))
     except ValueError as error:
         sys.exit(f"power: {error}")
 
-    analog_power = vdd_power + vref_power
     logic_power_uw = simulated_power * 1e6
-    print(f"vdd_power_uw = {vdd_power:.4g}")
-    print(f"vref_power_uw = {vref_power:.4g}")
-    print(f"analog_power_uw = {analog_power:.4g}")
     print(f"logic_default_power_uw = {default_power * 1e6:.4g}")
     print(f"logic_power_uw = {logic_power_uw:.4g}")
     print(f"power_uw = {analog_power + logic_power_uw:.4g}")
