@@ -110,7 +110,11 @@ def run_flow(folder):
     work = folder / "work"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    environment = dict(os.environ, TMPDIR="/tmp")
+    # The stock flow's make breaks under a parallel job server, so a calling
+    # make (make -j datasheet) must not hand its flags down.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment["TMPDIR"] = "/tmp"
     command = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
     started = time.time()
