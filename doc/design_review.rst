@@ -55,8 +55,10 @@ where that run does not exist yet.
      - high
      - The model computes each input sample from the conversion index. A
        known-answer test (ideal quantizer, noise off) must read a few uV.
-     - The model bench's known-answer test, which comes with the model
-       (pending).
+     - tests/test_spectrum.py (an ideal quantizer at bin 13109 of 2^18 reads
+       a few uV in band) and tests/test_model.py (the model with ideal
+       parameters gives the ideal quantizer's codes, code for code). The model
+       bench computes every input from the conversion index.
    * - R5
      - At bin 13107 (19999.7 Hz) quantizer harmonics of order 19, 21, 39 and
        up fold into the band, so a quieter comparator reads more in-band
@@ -66,8 +68,11 @@ where that run does not exist yet.
        below order 5000 folds within 50 Hz. The near-synchronous case is
        printed as noise_sync_uv for the datasheet. The comparator stays near
        0.7 mV and not below 0.5 mV, because it is the only dither.
-     - The model bench, with its check that rejects a folding bin (pending).
-       The comparator's noise is estimated now by comparator_noise.
+     - benches/spectrum.py refuses a bin on which a harmonic up to order 5000
+       folds within 50 Hz (tests/test_spectrum.py refuses 13107 and takes
+       13109). The model bench prints noise_sync_uv at every corner for the
+       datasheet. The comparator's 0.5 mV floor is still missed at tt and
+       ss_cold and stands in signoff/pending.
    * - R6
      - DAC unit mismatch (0.41 % for a 1 um unit) makes a mid-scale step
        error whose harmonics fall within 6 Hz of a bin-13107 tone. Ten of 20
@@ -76,7 +81,11 @@ where that run does not exist yet.
      - The model draws unit mismatch from the kit's MIM coefficient under ten
        fixed seeds and prints the worst. At bin 13109 the images fall outside
        the band.
-     - The model bench, sndr and noise_sync_uv (pending).
+     - The model bench at every corner: sndr_db is the worst of ten fixed
+       mismatch seeds, with the unit sigma taken from the kit's MIM mismatch
+       coefficient and the drawn unit size. noise_sync_uv uses the nominal
+       array and the worst SNDR draw only, to keep the bench near five
+       minutes a corner.
    * - R7
      - The model had no nonlinearity, so the sndr row never checked the
        70 dB distortion allowance. A third harmonic of 0.6 LSB passes
@@ -84,7 +93,8 @@ where that run does not exist yet.
      - medium
      - A short track-and-hold bench of the sampling network fits 3rd and 5th
        order terms, the model applies them, and hd3_db is printed.
-     - The model bench, hd3_db and sndr at every corner (pending).
+     - The model bench at every corner, which fits the terms from the
+       track_hold deck at that corner and prints hd3_db and sndr_db.
    * - R8
      - The power bench's copy of the flow loaded only the slow and fast
        libraries, so the logic's power read 0.64 or 1.17 times its value at
@@ -92,8 +102,8 @@ where that run does not exist yet.
      - medium
      - The logic's power is reported with sky130_fd_sc_hd tt_025C_1v80 at the
        192.3 ns clock and a conversion run's activity.
-     - power at tt, once the flow exists (pending). The analog part is
-       printed now as analog_power_uw.
+     - power at tt, which reports the routed logic with the typical library
+       and the activity of a 400-conversion gate-level run.
    * - R9
      - The first-stage load capacitors left out fail the noise row only if
        they are over 63 % of that node. At 50 % the fault reads 26.9 uV,
@@ -105,8 +115,11 @@ where that run does not exist yet.
        typed as the regular nfet in the comparator's schematic and layout
        script alike) reads 23.0 ns (31 of 80 decisions over) in the decision row at ss_cold, whose
        limit is 20 ns, and fault_layout (a via left out of the layout
-       script) fails LVS of signoff/comparator.toml. The model fault and the
-       logic fault come with the model and the logic bench (pending).
+       script) fails LVS of signoff/comparator.toml. fault_circuit_model
+       (the DAC's top-plate wire load typed as 1100 fF for 110 fF) gives an
+       SNDR of 18.0 dB to 23.8 dB against the 56 dB row, and fault_logic (the
+       result taken before the last decision is stored) gives 3130 failures
+       in the logic bench.
    * - R10
      - The tracking estimate used 2.8 pF, but the array at ss_cold's high
        capacitance is 3.54 pF, so the time constant is up to 7.4 ns.

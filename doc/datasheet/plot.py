@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -14,10 +15,15 @@ import numpy  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import codes  # noqa: E402
+import model  # noqa: E402
 import sinefit  # noqa: E402
+import spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TONE_HZ = 20e3
+RATE = model.RATE
+SNDR_POINTS, SNDR_BIN = model.SNDR_POINTS, model.SNDR_BIN
+NOISE_POINTS, NOISE_BIN = model.NOISE_POINTS, model.NOISE_BIN
 SIZE = (6.0, 3.6)
 DPI = 110
 
@@ -45,8 +51,56 @@ def read_table(path, columns):
     return numpy.array(rows)
 
 
+def model_figures(log):
+    """(sndr_db, worst mismatch seed) that one model bench run printed."""
+    sndr = re.findall(r"(?m)^sndr_db = (\S+)$", log)
+    seed = re.findall(r"worst of \d+ mismatch seeds is seed (\d+)", log)
+    if len(sndr) != 1 or len(seed) != 1:
+        raise ValueError("the model bench's log has no single sndr_db and worst seed")
+    return float(sndr[0]), int(seed[0])
+
+
+def spectrum_plot(runs, output):
+    """The model's spectrum at the corner with the worst SNDR, full band and near the tone."""
+    results = {}
+    for corner in CORNERS:
+        folder = run_folder(runs, "model", corner)
+        results[corner] = model_figures((folder / "command.log").read_text()) + (folder / "model",)
+    corner = min(results, key=lambda name: results[name][0])
+    sndr, seed, folder = results[corner]
+    full_scale = (spectrum.CODES / 2) ** 2 / 2
+
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(SIZE[0], 5.4))
+    record = spectrum.Spectrum(spectrum.read_codes(folder / f"sndr_{seed}.codes", SNDR_POINTS), SNDR_BIN, RATE)
+    frequency = numpy.arange(len(record.power)) * RATE / record.points
+    top.plot(frequency[1:] / 1e3, 10 * numpy.log10(record.power[1:] / full_scale + 1e-20), linewidth=0.5)
+    top.set_xlim(0, RATE / 2e3)
+    top.set_ylim(-140, 5)
+    top.set_xlabel("frequency (kHz)")
+    top.set_ylabel("dBFS")
+    top.set_title(f"Model at {corner}, mismatch seed {seed}: {SNDR_POINTS} conversions, SNDR {sndr:.2f} dB",
+                  fontsize=9)
+    top.grid(True, linewidth=0.3)
+
+    record = spectrum.Spectrum(spectrum.read_codes(folder / "noise.codes", NOISE_POINTS), NOISE_BIN, RATE)
+    frequency = numpy.arange(len(record.power)) * RATE / record.points
+    near = numpy.abs(frequency - NOISE_BIN * RATE / NOISE_POINTS) < 300
+    bottom.plot(frequency[near] / 1e3, 10 * numpy.log10(record.power[near] / full_scale + 1e-20), linewidth=0.6)
+    tone = NOISE_BIN * RATE / NOISE_POINTS / 1e3
+    bottom.axvspan(tone - 0.05, tone + 0.05, color="orange", alpha=0.2, label="noise row's band, 100 Hz")
+    bottom.set_xlabel("frequency (kHz)")
+    bottom.set_ylabel("dBFS")
+    bottom.set_ylim(-160, 5)
+    bottom.set_title(f"Model at {corner}, nominal array: {NOISE_POINTS} conversions at bin {NOISE_BIN}", fontsize=9)
+    bottom.legend(fontsize=8, loc="upper right")
+    bottom.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    pyplot.close(figure)
+
+
 def decision_plot(runs, output):
-    """Decision delay against the input beyond the offset, schematic-level benches on the extracted comparator."""
+    """Decision delay against the input beyond the offset, extracted comparator and latch, three corners."""
     figure, axes = pyplot.subplots(figsize=SIZE)
     for corner in CORNERS:
         table = read_table(run_folder(runs, "decision_curve", corner) / "decision_curve.txt",
@@ -104,6 +158,7 @@ def main():
     parser.add_argument("output", type=pathlib.Path, help="folder for the PNG files")
     arguments = parser.parse_args()
     arguments.output.mkdir(parents=True, exist_ok=True)
+    spectrum_plot(arguments.runs, arguments.output / "spectrum.png")
     decision_plot(arguments.runs, arguments.output / "decision.png")
     codes_plot(arguments.runs, arguments.output / "codes.png")
 

@@ -1,0 +1,388 @@
+Kotrel datasheet
+================
+
+Kotrel is a 10-bit, 400 kS/s differential SAR ADC macro on SKY130 (sky130A).
+It digitises the receive channel of an electromagnetic tracking sensor in a
+bronchoscope tip, where a planar pickup coil and a 60 dB amplifier deliver a
+20 kHz tone. The tracking loop looks at that tone through a 100 Hz band, and
+in that band Kotrel adds about 17 uV rms, well under the coil's own 46 uV.
+
+The macro holds five analog blocks and the SAR logic. A bootstrapped switch
+on each side samples the input onto the top plates of a binary MIM capacitor
+DAC of 1024 units a side. Inverters supplied from the reference drive the
+bottom plates. A double-tail dynamic comparator compares the two top plates,
+and a NOR latch holds each decision for the logic.
+
+::
+
+    inp --[bootstrap_switch]--+-- top_p ---+---[comparator]--outp--[sr_latch]--q--> sar_logic
+                              |            |        ^    --outn-->                     |
+                        [cdac, p side]     |     cmp_clk <-----------------------------+
+                              |            |                                           |
+                    [cdac_driver, p side] <------------------------ dac_p[9:0] --------+
+                                           |                                           |
+    inn --[bootstrap_switch]--+-- top_n ---+   (the n side mirrors the p side)         |
+                              |                                                        |
+                    [cdac_driver, n side] <------------------------ dac_n[9:0] --------+
+                                                    sample, data[9:0], valid <---------+
+
+Where the figures come from
+---------------------------
+
+Every figure below names its run. Unless a row says otherwise, the runs are
+those of ``make datasheet``, which runs the model, adc and decision_curve
+benches at tt, ss_cold and ff_hot and the power bench at tt, each with no
+mismatch sample (``signoff sim signoff/kotrel.toml BENCH --corner
+tt,ss_cold,ff_hot --samples 0 --out build/datasheet/BENCH``). In those runs
+the comparator, the SR latch and the kit buffers that stand for the logic's
+output cells are extracted from their layout (capacitance only), and the
+bootstrap switch, the DAC and its drivers are schematics with estimated wire
+loads. Model figures come from the real-number model (model/kotrel_model.sv)
+driving the SAR logic in Icarus, with parameters that the model bench
+simulates at the same corner. The comparator's noise is an estimate from
+.noise, because ngspice has no periodic noise analysis. The crossings of the
+ranges come from ``make crossings`` (doc/crossings.rst), which runs the block
+benches only.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - differential input, 2.4 Vpp full scale around 0.6 V
+   * - sample
+     - in
+     - high while the top plates track the input, from the logic
+   * - cmp_clk
+     - in
+     - comparator clock, high to evaluate, from the logic
+   * - dac_p[9:0]
+     - in
+     - p-side bottom-plate controls, the complement of the SAR register
+   * - dac_n[9:0]
+     - in
+     - n-side bottom-plate controls, the SAR register
+   * - cmp
+     - out
+     - latched decision, high when top_p is above top_n
+   * - vdd
+     - supply
+     - 1.5 V to 1.98 V
+   * - vref
+     - supply
+     - 1.2 V reference for the bottom plates
+   * - vss
+     - supply
+     - ground
+
+The SAR logic (rtl/sar_logic.sv) sits beside the macro and drives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Logic pin
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 5.2 MHz conversion clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released in the low half of clk
+   * - cmp
+     - in
+     - decision from the macro
+   * - sample, cmp_clk, dac_p[9:0], dac_n[9:0]
+     - out
+     - controls of the macro
+   * - data[9:0]
+     - out
+     - result in offset binary, 512 at zero input
+   * - valid
+     - out
+     - high for one clock cycle after each conversion
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - vdd (V)
+     - 1.5
+     - 1.8
+     - 1.98
+   * - vref (V)
+     -
+     - 1.2
+     -
+   * - Temperature (C)
+     - 0
+     - 27
+     - 70
+   * - Input common mode (V)
+     -
+     - 0.6
+     -
+   * - Source impedance per side (kOhm)
+     -
+     - 1
+     -
+   * - clk (MHz)
+     -
+     - 5.2
+     -
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (slow, 1.5 V, 0 C, high
+resistors and capacitors) and ff_hot (fast, 1.98 V, 70 C, low resistors and
+capacitors).
+
+Conversion timing
+-----------------
+
+One conversion takes 13 cycles of clk (2.5 us), so the rate is 400 kS/s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cycle
+     - What happens
+   * - 0 to 2
+     - sample is high and the top plates track the input for 577 ns, the
+       DAC holds its preset (R = 512) and the comparator rests in reset
+   * - rising edge of 3
+     - sample falls, which is the sampling instant
+   * - 3 to 12
+     - each falling edge of clk raises cmp_clk and starts one decision,
+       the latch holds it, and the next rising edge stores it and switches
+       the DAC
+   * - rising edge of the next 0
+     - the tenth decision is stored, data[9:0] and valid update, the DAC
+       returns to its preset and sample rises again
+
+A code appears on data ten clock cycles (1.92 us) after its sampling
+instant. Reset holds the logic in cycle 12 with sample low,
+so the boost capacitors charge while rst_n is low, and the first rising edge
+after release starts a conversion. The logic's output delays and the
+comparator's decision budget are those of the bit cycle in doc/flow.rst.
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over tt, ss_cold and ff_hot, and the corner that sets
+each is named. Typ is tt. A crossing of the ranges is named where the block
+benches read worse there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 13 13 31
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Conditions and source
+   * - Resolution (bits)
+     -
+     - 10
+     -
+     -
+   * - Sample rate (kS/s)
+     -
+     - 400
+     -
+     - 5.2 MHz clock, 13 cycles
+   * - Full-scale input (Vpp, differential)
+     -
+     - 2.4
+     -
+     - vref 1.2 V, 1 LSB = 2.34 mV
+   * - Gain error (%)
+     - +3.37 (ss_cold)
+     - +4.46
+     - +5.95 (ff_hot)
+     - Best-fit amplitude of 20 transistor codes against the 456.32 LSB
+       input (476.65 LSB at tt). The top-plate parasitic shrinks every DAC
+       step. adc bench, transistors.
+   * - Offset (LSB)
+     - 0.00
+     - 0.00
+     - 0.00
+     - Best-fit mid-code less 511.5, no mismatch. adc bench, transistors.
+       With mismatch the comparator's offset dominates (below).
+   * - Code error from best-fit sine (LSB)
+     -
+     - 0.30
+     - 0.48 (ff_hot)
+     - 20 conversions, 20 kHz, -1 dBFS (0.35 at ss_cold). adc bench,
+       transistors. Row limit 2 LSB.
+   * - Model against transistor codes (LSB)
+     - 0 (ss_cold)
+     - 0
+     - 1 (ff_hot)
+     - The same sine, model with noise off. adc bench. Row limit 1 LSB.
+   * - In-band noise, 100 Hz at 20 kHz (uV rms)
+     - 16.16 (ss_cold)
+     - 17.47
+     - 17.47 (tt)
+     - 2^18 conversions at bin 13109 (20002.7 Hz), -1 dBFS, nominal array,
+       referred to the input by the fitted gain. Model bench, model. Row
+       limit 30 uV.
+   * - Near-synchronous in-band noise (uV rms)
+     - 25.02 (ss_cold)
+     - 27.55
+     - 35.65 (ff_hot)
+     - Tone at bin 13107 (19999.7 Hz), where quantizer harmonics fold into
+       the band. Worst of the nominal array and the worst SNDR draw only.
+       Model bench, model. No row.
+   * - SNDR at 20 kHz, -1 dBFS (dB)
+     - 58.90 (ff_hot)
+     - 59.41
+     - 59.54 (ss_cold)
+     - Whole Nyquist band, 2^14 conversions, worst of ten fixed MIM
+       mismatch draws. Model bench, model. Row limit 56 dB, stretch 58 dB.
+   * - ENOB at -1 dBFS (bits)
+     - 9.49 (ff_hot)
+     - 9.58
+     - 9.60 (ss_cold)
+     - (SNDR - 1.76 dB) / 6.02 dB from the SNDR row above.
+   * - HD3 at 20 kHz, -1 dBFS (dB)
+     - -90.81 (tt)
+     - -90.81
+     - -80.88 (ff_hot)
+     - Model bench, model, with the track-and-hold's terms fitted at the
+       corner. The track_hold bench alone reads -78.89 dB at the sf_cold
+       crossing (schematic).
+   * - Comparator offset sigma (mV)
+     -
+     - 6.43
+     -
+     - 40 mismatch samples at tt, extracted (5.74 mV on the schematic).
+       ``signoff sim signoff/kotrel.toml offset --corner tt --samples 40``.
+       Row limit 10 mV.
+   * - Comparator systematic offset (mV)
+     - -0.02
+     - -0.02
+     - +0.02
+     - No mismatch, bisected to 0.05 mV. Model bench. Within 0.12 mV at
+       every crossing.
+   * - Decision time, 1 mV beyond the offset (ns)
+     - 2.84 (ff_hot)
+     - 3.81
+     - 5.62 (ss_cold)
+     - cmp_clk to q, the slower sign, no mismatch. decision_curve bench,
+       extracted. The row's run reads 6.14 ns worst of 40 mismatch samples
+       at ss_cold (limit 20 ns), and the crossings 5.58 ns at ss_cold_clow.
+   * - Comparator input noise (mV rms)
+     - 0.441 (ss_cold)
+     - 0.466
+     - 0.522 (ff_hot)
+     - Estimate from .noise over the integration time, extracted. Model
+       bench. 0.414 mV at the ff_cold crossing. The plan's floor of 0.5 mV
+       is missed at tt and ss_cold (signoff/pending).
+   * - Sampling noise, differential (uV rms)
+     - 45.4 (ss_cold)
+     - 54.1
+     - 66.4 (ff_hot)
+     - sqrt(kT/C) of each top plate at its simulated capacitance. Model
+       bench.
+   * - Power, bootstrap switches (uW)
+     -
+     - 0.59
+     -
+     - power bench at tt, transistors, 20 conversions of the -1 dBFS sine
+   * - Power, DAC drivers (uW)
+     -
+     - 2.43
+     -
+     - of which 2.33 uW from vref
+   * - Power, comparator (uW)
+     -
+     - 3.16
+     -
+     -
+   * - Power, SR latch (uW)
+     -
+     - 0.06
+     -
+     -
+   * - Power, analog total (uW)
+     -
+     - 6.25
+     -
+     - vdd 3.91 uW, vref 2.33 uW
+   * - Power, SAR logic (uW)
+     -
+     - 18.95
+     -
+     - Routed logic, tt_025C_1v80 library, activity of 400 gate-level
+       conversions. 16.21 uW with the flow's default activity.
+   * - Power, total (uW)
+     -
+     - 25.2
+     -
+     - Row limit 80 uW at tt.
+   * - Walden figure of merit (fJ/step)
+     -
+     - 82.5
+     -
+     - P / (2^ENOB fs) at tt with the -1 dBFS ENOB
+   * - Drawn area (um2)
+     -
+     - 587
+     -
+     - comparator 535, SR latch 52 (layout/comparator.tcl). The routed
+       logic takes a 4857 um2 die (flow/). The switches, DAC and drivers
+       are not drawn yet.
+
+Power is specified at tt only, and the power bench runs only there. Linearity
+(DNL and INL from a long ramp or histogram on the model) has not been run, so
+no figure is given.
+
+Curves
+------
+
+.. figure:: datasheet/spectrum.png
+
+   The model's spectrum at ff_hot, the corner with the lowest SNDR. Above,
+   the worst of the ten mismatch draws over the whole Nyquist band. Below,
+   the noise record of 2^18 conversions near the tone, with the 100 Hz band
+   of the noise row. Model bench, model, ``make datasheet``.
+
+.. figure:: datasheet/codes.png
+
+   The 20 transistor codes at tt against their best-fit sine, and the
+   distance of each from it. adc bench at tt, comparator and latch
+   extracted, the rest schematic, ``make datasheet``.
+
+.. figure:: datasheet/decision.png
+
+   Decision time of the comparator and latch against the input beyond the
+   comparator's offset, slower sign, no mismatch. decision_curve bench,
+   extracted, ``make datasheet``.
+
+.. list-table::
+   :widths: 50 50
+
+   * - .. image:: layout/comparator.png
+     - .. image:: flow/sar_logic.png
+   * - The comparator as drawn by layout/comparator.tcl (``make
+       layout-png``).
+     - The SAR logic routed by the stock OpenROAD flow on sky130hd
+       (``make flow-png``).
+
+The curves are drawn by doc/datasheet/plot.py from the runs' own outputs.
