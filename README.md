@@ -40,15 +40,23 @@ estimates from .noise, since ngspice has no periodic noise analysis.
 
 | Row (specification's limit) | Figure | Source and run | Status |
 |---|---|---|---|
-| conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.30 LSB | comparator, latch and kit buffers extracted, the rest schematic, `signoff sim signoff/kotrel.toml adc --corner tt,ss_cold,ff_hot -j 3` | met |
+| conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.30 LSB | transistors (comparator, latch and kit buffers extracted, the rest schematic), `make datasheet` (adc at tt, ss_cold, ff_hot) | met |
 | conversion: the same at every corner | 0.30 LSB at tt, 0.35 LSB at ss_cold, 0.48 LSB at ff_hot | the same run | met |
+| model_agreement: model codes within 1 LSB of transistor codes, noise off, the same sine | 0 LSB at tt and ss_cold, 1 LSB at ff_hot | the same run, model against transistors | met |
 | comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 6.14 ns worst of 80 decisions | extracted, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | met |
 | comparator_offset: sigma of 40 samples at tt, 10 mV or less | 6.43 mV extracted, 5.74 mV on the schematic | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 2`, and the same with `--schematic` | met |
-| noise: input-referred in 100 Hz around 20 kHz, model, 30 uV or less | not measured | the model bench is not written | pending |
-| sndr: 20 kHz at -1 dBFS, model, worst corner, 56 dB or more | not measured | the model bench is not written | pending |
-| power: analog on transistors plus routed logic at tt, 80 uW or less | 6.25 uW analog (vdd 3.91 uW, vref 2.33 uW), logic not yet reported | comparator, latch and kit buffers extracted, the rest schematic, `signoff sim signoff/kotrel.toml power --corner tt` | pending, the flow is not run |
-| model_agreement: model codes within 1 LSB of transistor codes | not measured | the model is not written | pending |
-| logic_bench, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack | not measured | the model bench and the flow are not written | pending |
+| noise: input-referred in 100 Hz around 20 kHz, 30 uV or less | 17.47 uV at tt, 16.16 uV at ss_cold, 17.36 uV at ff_hot | model, with the comparator's .noise estimate and kT/C simulated at the corner, `make datasheet` (model bench) | met |
+| sndr: 20 kHz at -1 dBFS, worst corner, 56 dB or more | 58.90 dB at ff_hot (59.41 dB at tt, 59.54 dB at ss_cold), worst of ten mismatch draws | model, the same run | met |
+| sndr_stretch: the same, 58 dB or more (printed, gates nothing) | 58.90 dB at ff_hot | model, the same run | met |
+| power: analog on transistors plus routed logic at tt, 80 uW or less | 25.2 uW: analog 6.25 uW (comparator 3.16, drivers 2.43, switches 0.59, latch 0.06), logic 18.95 uW | transistors as above, and the routed logic with the tt library and a gate-level conversion run's activity, `make datasheet` (power bench) | met |
+| logic_bench: self-checking logic bench around the model, no failure | 0 failures in 5189 conversions | `signoff sim signoff/kotrel.toml logic` | met |
+| logic_reset: reset test in Icarus, no unknown output | 0 | the same run | met |
+| logic_routed: stock OpenROAD flow, no violation after routing | 0 | `signoff sim signoff/kotrel.toml flow` | met |
+| logic_setup_slack, logic_hold_slack: slow and fast corners with a 5% derate, no negative slack | setup 0.710 ns, hold 0.280 ns | the same run | met |
+
+The datasheet (doc/datasheet.rst) gives the electrical table over the three
+corners with its curves, and doc/model.rst, doc/logic.rst and doc/flow.rst
+describe the model, the logic benches and the flow.
 
 `signoff run signoff/comparator.toml` holds the drawn comparator and latch on
 their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules,
@@ -112,8 +120,11 @@ make check    # the measurement tests and the layout, then signoff run on each c
 `.ci/run` installs the Python packages, checks the tools and calls
 `make check`. The project needs these tools on the machine: ngspice 45 with
 its Icarus d_cosim plug-in, Icarus Verilog, xschem, the sky130A kit under
-$PDK_ROOT, Magic, KLayout and netgen for the layout, Python 3 with NumPy and
-pytest, and `signoff`.
+$PDK_ROOT, Magic, KLayout and netgen for the layout, OpenROAD, Yosys and
+OpenROAD-flow-scripts under $FLOW_HOME for the logic, Python 3 with NumPy,
+pytest and matplotlib, and `signoff`. `make datasheet` reruns the datasheet's
+benches at the three corners and redraws its curves (about 15 minutes with
+`make -j 4 datasheet`).
 
 `signoff` is the project's sign-off command. It runs every bench at the
 typical, slow and fast corners with fixed-seed mismatch where a row asks for
@@ -129,12 +140,12 @@ runs one bench at one corner.
 |---|---|
 | xschem/ | one schematic and symbol per block, and the generator of the DAC array (cdac.py, which writes cdac.spice) |
 | rtl/ | the SAR logic |
+| model/ | the real-number model of the analog macro and its nominal parameters |
 | layout/ | the Magic script that draws the comparator and the SR latch (`make layout`), and a node capacitance reader |
-| benches/ | ngspice decks, the whole-ADC bench script and its measurement code, and the design-only configurations of the crossings and mismatch runs (`make crossings`, `make mismatch`) |
+| flow/ | the OpenROAD flow configuration, constraints and script of the SAR logic (`make flow`) |
+| benches/ | ngspice decks, the whole-ADC, model, logic and power bench scripts and their measurement code, and the design-only configurations of the crossings and mismatch runs (`make crossings`, `make mismatch`) |
 | tests/ | pytest tests of the measurement code and the logic, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the models configuration of the macro, the analog configuration of the drawn comparator and latch, the copy of the locked limits, and the open items |
-| doc/ | the noise budget, the design review table, design notes, the crossing and mismatch records, the layout pictures and the notes on design failures |
+| doc/ | the datasheet and its plot script, the noise budget, the design review table, design notes, the crossing and mismatch records, the layout pictures and the notes on design failures |
 
-Build products go to build/ and are never committed, the GDS among them. The
-model, the OpenROAD flow and the datasheet are not built yet, and stand in
-signoff/pending.
+Build products go to build/ and are never committed, the GDS among them.
