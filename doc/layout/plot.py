@@ -8,7 +8,7 @@ import klayout.lay as lay
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
-def plot(gds, png, width=900):
+def plot(gds, png, width=900, labels=True):
     if not os.path.isfile(gds):
         raise FileNotFoundError(gds)
     view = lay.LayoutView()
@@ -17,7 +17,7 @@ def plot(gds, png, width=900):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if labels else "false")
     view.zoom_fit()
     box = view.box()
     height = max(200, int(width * box.height() / box.width()))
