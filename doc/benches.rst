@@ -155,10 +155,13 @@ run of ``signoff sim signoff/kotrel.toml model --corner tt,ss_cold,ff_hot -j 3``
 on one thread each (doc/model.rst). The adc bench, which now also runs three
 block decks and the model, took 9.0 minutes at tt, 472 s of it in ngspice.
 
-One run of ``.ci/run`` on a clean clone of commit 04b1033, with an empty HOME
-and nothing else running, took 1102 s from start to exit, inside the 30 minute
-aim. The adc runs at the three corners set the pace, and the circuit fault
-adds a rerun of the 40-sample decision at ss_cold.
+One run of ``.ci/run`` on a clean clone of commit 98426cc, with an empty HOME
+and nothing else running, took 1228 s (20.5 minutes) from start to exit,
+inside the 30 minute aim. The build and the tests took about a minute, the
+comparator's configuration about a minute, the rows of signoff/kotrel.toml
+630 s (the adc runs at the three corners set the pace, with the model, power,
+flow and logic benches beside them), and its three faults 556 s, most of it
+the model bench rerun at the three corners under fault_circuit_model.
 
 The power bench took 532 s in one run of
 ``signoff sim signoff/kotrel.toml power --corner tt -j 1`` (67 s of flow on
