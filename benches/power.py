@@ -115,19 +115,10 @@ def simulate(folder, netlist, name):
 
 
 def report_power(folder, results):
-    environment = dict(os.environ, LIBERTY=f"{os.environ['PDK_ROOT']}/{flow.LIBRARIES}/{TYPICAL_LIBRARY}",
-                       ODB=str(results / "6_final.odb"), SPEF=str(results / "6_final.spef"), SDC=str(flow.SDC),
-                       VCD=str(folder / "logic.vcd"), SCOPE=SCOPE)
-    log = folder / "power.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)], cwd=folder,
-                              env=environment, stdout=stream, stderr=subprocess.STDOUT,
-                              timeout=flow.STA_MINUTES * 60)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"(?i)\s*(\[)?error", line)]
-    if done.returncode != 0 or errors:
-        sys.exit(f"power: OpenROAD failed ({errors[0] if errors else done.returncode}); see {log}")
-    return text
+    variables = {"LIBERTY": f"{os.environ['PDK_ROOT']}/{flow.LIBRARIES}/{TYPICAL_LIBRARY}",
+                 "ODB": str(results / "6_final.odb"), "SPEF": str(results / "6_final.spef"), "SDC": str(flow.SDC),
+                 "VCD": str(folder / "logic.vcd"), "SCOPE": SCOPE}
+    return flow.run_openroad(POWER_SCRIPT, folder, "power", variables, "power: OpenROAD")
 
 
 def main():

@@ -1,18 +1,8 @@
 # Power of the routed SAR logic with the typical library: once with the
 # default activity and once with the activity of a simulated conversion run
 
-foreach name {LIBERTY ODB SPEF SDC VCD SCOPE} {
-    if {![info exists ::env($name)]} {
-        puts stderr "power: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $::env(LIBERTY)
-read_db $::env(ODB)
-read_sdc $::env(SDC)
-read_spef $::env(SPEF)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] .. flow load.tcl]
+load_routed power {VCD SCOPE}
 
 puts "power with default activity"
 report_power -digits 4

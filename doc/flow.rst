@@ -130,7 +130,8 @@ Timing at sign-off
 ------------------
 
 flow/sta.tcl loads the flow's final layout (6_final.odb), its extracted
-parasitics (6_final.spef, from OpenRCX) and the project's SDC, with one
+parasitics (6_final.spef, from OpenRCX) and the project's SDC through the
+procedure of flow/load.tcl, which the power script shares, with one
 corner's library at a time and propagated clocks, as sign-off does. A
 generated clock's latency would otherwise mix the slow and fast corners in
 one session. The log holds the worst paths of each group, the gating check,

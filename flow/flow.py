@@ -131,24 +131,33 @@ def run_flow(folder):
     return {kind: work / kind / tail for kind in ("results", "logs", "reports")}
 
 
-def run_sta(folder, results, corner):
-    """Time the final layout with one corner's library; returns the log."""
-    log = folder / f"sta_{corner}.log"
-    environment = dict(os.environ, LIBERTY=f"{os.environ['PDK_ROOT']}/{LIBRARIES}/{CORNERS[corner]}",
-                       ODB=str(results / "6_final.odb"), SPEF=str(results / "6_final.spef"), SDC=str(SDC),
-                       OUTPUT_SDC=str(folder / f"sta_{corner}.sdc"))
+def run_openroad(script, folder, name, variables, what):
+    """Runs one OpenROAD script in folder with extra environment variables; returns its log.
+
+    A time-out, a non-zero exit or an error line stops the bench, naming `what`.
+    """
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, **variables)
     with open(log, "w") as stream:
         try:
-            done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], cwd=folder,
+            done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
                                   env=environment, stdout=stream, stderr=subprocess.STDOUT,
                                   timeout=STA_MINUTES * 60)
         except subprocess.TimeoutExpired:
-            sys.exit(f"flow: timing at {corner} ran past {STA_MINUTES} minutes; see {log}")
+            sys.exit(f"{what} ran past {STA_MINUTES} minutes; see {log}")
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if re.match(r"(?i)\s*(\[)?error", line)]
     if done.returncode != 0 or errors:
-        sys.exit(f"flow: timing at {corner} failed ({errors[0] if errors else done.returncode}); see {log}")
+        sys.exit(f"{what} failed ({errors[0] if errors else done.returncode}); see {log}")
     return text
+
+
+def run_sta(folder, results, corner):
+    """Time the final layout with one corner's library; returns the log."""
+    variables = {"LIBERTY": f"{os.environ['PDK_ROOT']}/{LIBRARIES}/{CORNERS[corner]}",
+                 "ODB": str(results / "6_final.odb"), "SPEF": str(results / "6_final.spef"), "SDC": str(SDC),
+                 "OUTPUT_SDC": str(folder / f"sta_{corner}.sdc")}
+    return run_openroad(STA_SCRIPT, folder, f"sta_{corner}", variables, f"flow: timing at {corner}")
 
 
 def main():

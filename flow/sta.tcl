@@ -1,24 +1,8 @@
 # Sign-off timing of the routed SAR logic at one corner: the final layout, its
 # extracted parasitics and the project's SDC with its derate
 
-foreach name {LIBERTY ODB SPEF SDC OUTPUT_SDC} {
-    if {![info exists ::env($name)]} {
-        puts stderr "sta: $name is not set"
-        exit 1
-    }
-}
-foreach name {LIBERTY ODB SPEF SDC} {
-    if {![file exists $::env($name)]} {
-        puts stderr "sta: $::env($name) is missing"
-        exit 1
-    }
-}
-
-read_liberty $::env(LIBERTY)
-read_db $::env(ODB)
-read_sdc $::env(SDC)
-read_spef $::env(SPEF)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load.tcl]
+load_routed sta {OUTPUT_SDC}
 
 # the constraints as read, derate included
 write_sdc -no_timestamp $::env(OUTPUT_SDC)
