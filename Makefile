@@ -19,7 +19,8 @@ netlist: $(NETLISTS)
 
 rtl: $(BUILD)/rtl/sar_cosim.vvp
 
-layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds
+DRAWN := cdac cdac_driver bootstrap_switch
+layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and some
 # parallel runs fail unless undo is kept in memory. A non-zero exit also
@@ -49,6 +50,14 @@ $(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds &: layout/comparator
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	@grep '^drc ' $(BUILD)/layout/magic.log
 	@test -s $(BUILD)/layout/comparator.gds && test -s $(BUILD)/layout/sr_latch.gds
+
+# The DAC array, the drivers and the bootstrap switch, one script and one log a cell
+$(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN)): $(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@grep '^drc ' $(BUILD)/layout/$*.log
+	@test -s $@
 
 # Pictures of the drawn cells for the documents (committed; KLayout's Python module)
 PYTHON_EXE ?= python3

@@ -1,5 +1,6 @@
 """Block simulations at one corner that give the real-number model its parameters."""
 
+import collections
 import math
 import pathlib
 import re
@@ -191,11 +192,15 @@ def mismatch_coefficient(text):
 
 
 def unit_size(netlist_text):
-    """(w, l) in um shared by every MIM unit of the cdac subcircuit."""
+    """(w, l) in um of the DAC unit: the size that most MIMs of the cdac subcircuit share.
+
+    A bit drawn at another size is a weight error, which the model takes from
+    the simulated bit weights, so it does not move the unit's mismatch.
+    """
     body = re.search(r"(?ims)^\.subckt\s+cdac\s.*?^\.ends", netlist_text)
     if body is None:
         raise ValueError("the netlist has no cdac subcircuit")
-    sizes = set()
+    sizes = collections.Counter()
     for line in body.group(0).splitlines():
         if "sky130_fd_pr__cap_mim_m3_1" not in line:
             continue
@@ -203,10 +208,13 @@ def unit_size(netlist_text):
         length = re.search(r"(?i)\bl\s*=\s*([\d.]+)", line)
         if width is None or length is None or re.search(r"(?i)\b(m|mf|mult)\s*=", line):
             raise ValueError(f"a DAC unit without a plain w and l: {line.strip()!r}")
-        sizes.add((float(width.group(1)), float(length.group(1))))
-    if len(sizes) != 1:
-        raise ValueError(f"the cdac units have {len(sizes)} sizes, not one: {sorted(sizes)}")
-    return sizes.pop()
+        sizes[(float(width.group(1)), float(length.group(1)))] += 1
+    if not sizes:
+        raise ValueError("the cdac subcircuit has no MIM unit")
+    (size, count), *others = sizes.most_common()
+    if others and others[0][1] == count:
+        raise ValueError(f"no size is shared by most cdac units: {dict(sizes)}")
+    return size
 
 
 # The model's parameter file

@@ -67,12 +67,17 @@ set num_threads=1
 set numdgt=9
 let omega = 2*pi*1e6
 
+* every figure also goes to dac_weights.txt for benches/dac_weights.py
+echo "* top-plate totals (fF) and bit shares" > dac_weights.txt
+
 * totals in fF: C = Im(I/V) / omega with 1 A in
 foreach side p n
   alter itest_$side acmag = 1
   ac lin 1 1meg 1meg
   let total_$side = 1e15*imag(1/v(top_$side))/omega
   print total_$side
+  let total = total_$side
+  echo "total_$side = $&total" >> dac_weights.txt
   alter itest_$side acmag = 0
   destroy all
 end
@@ -84,6 +89,8 @@ foreach side p n
     ac lin 1 1meg 1meg
     let share_$side$bit = real(v(top_$side))
     print share_$side$bit
+    let share = share_$side$bit
+    echo "share_$side$bit = $&share" >> dac_weights.txt
     alter vbot_$side$bit acmag = 0
     destroy all
   end

@@ -2,10 +2,12 @@ Kotrel sampler bench: bootstrap switch, one DAC side and its drivers
 * The n side at its preset (bit 9 at vref) tracks a 1.2 V input, the top of
 * the range where the switch is weakest. Once the sample is taken the source
 * steps to 0 V, so the held plate sees the switch's worst leakage, and the
-* plate holds for 1.8 us with the DAC still. Then bit 9 falls and bit 0 rises.
-* Two short tracks follow for the overstress peak. The DAC returns to its
-* preset 100 ns ahead of the first, so the switch closes from a held 1.2 V
-* onto a 0 V input; it then samples 0 V and closes from there onto 1.2 V.
+* plate holds for 1.8 us with the DAC still. Then bit 9 falls (the n side's
+* step, through the driver's NMOS), bit 0 rises and falls back, and bit 9
+* rises to its preset (the p side's step, through the vref PMOS). Two short
+* tracks follow for the overstress peak. The DAC is back at its preset 100 ns
+* ahead of the first, so the switch closes from a held 1.2 V onto a 0 V input;
+* it then samples 0 V and closes from there onto 1.2 V.
 
 .include ../build/xschem/bootstrap_switch.spice
 .include ../build/xschem/cdac_driver.spice
@@ -39,11 +41,12 @@ rsample sample_source sample_a 50
 xbuffer_sample sample_a 0 0 vlogic vlogic sample sky130_fd_sc_hd__buf_2
 
 * bit 9 starts at its preset and falls 1.9 us after sampling, bit 0 rises
-* 200 ns later, and both return to the preset 100 ns before the next track
+* 200 ns later and falls 80 ns after that, and bit 9 returns to the preset
+* 100 ns before the next track
 vbit9 bit9_source 0 pwl(0 {vdd} 2977n {vdd} 2978n 0 3300n 0 3301n {vdd})
 rbit9 bit9_source in9_a 50
 xbuffer9 in9_a 0 0 vlogic vlogic in[9] sky130_fd_sc_hd__buf_2
-vbit0 bit0_source 0 pwl(0 0 3177n 0 3178n {vdd} 3300n {vdd} 3301n 0)
+vbit0 bit0_source 0 pwl(0 0 3177n 0 3178n {vdd} 3257n {vdd} 3258n 0)
 rbit0 bit0_source in0_a 50
 xbuffer0 in0_a 0 0 vlogic vlogic in[0] sky130_fd_sc_hd__buf_2
 vlow low_source 0 0
@@ -68,6 +71,7 @@ save v(top) v(vin) v(source) v(sample) v(sample_source) v(bit9_source) v(bit0_so
 + v(xswitch.sample_f) v(xswitch.sample_b0) v(xswitch.sample_b) v(xswitch.sample_i0) v(xswitch.sample_i)
 + v(xswitch.hold0) v(xswitch.hold) v(bot[9]) v(bot[0]) v(vdd)
 tran 0.1n 4.1u
+define larger(a, b) a*(a ge b) + b*(b gt a)
 let lsb = 2.34e-3
 meas tran supply find v(vdd) at=3u
 let half = supply/2
@@ -107,21 +111,34 @@ let droop_lsb = abs(held_end - held_start)/lsb
 echo "droop_lsb = $&droop_lsb"
 
 * bit 9 settling to 1/4 LSB: both sides settle alike, so each plate must
-* come within 1/8 LSB of its final value
-let settle_ns = 1e9
+* come within 1/8 LSB of its final value. The falling step is the n side's,
+* the rising one the p side's; settle_ns is the slower.
+let settle_fall_ns = 1e9
 let t_step = 0
 meas tran t_step when v(bit9_source)=$&half fall=1
 let t_final = t_step + 195n
 meas tran top_final find v(top) at=$&t_final
 let settle_err = abs(v(top) - top_final) - lsb/8
 meas tran t_settled when settle_err=0 fall=last from=$&t_step to=$&t_final
-let settle_ns = (t_settled - t_step)*1e9
+let settle_fall_ns = (t_settled - t_step)*1e9
+echo "settle_fall_ns = $&settle_fall_ns"
+
+let settle_rise_ns = 1e9
+let t_rise = 0
+meas tran t_rise when v(bit9_source)=$&half rise=1
+let t_final_rise = t_rise + 95n
+meas tran top_final_rise find v(top) at=$&t_final_rise
+let settle_err_rise = abs(v(top) - top_final_rise) - lsb/8
+meas tran t_settled_rise when settle_err_rise=0 fall=last from=$&t_rise to=$&t_final_rise
+let settle_rise_ns = (t_settled_rise - t_rise)*1e9
+echo "settle_rise_ns = $&settle_rise_ns"
+let settle_ns = larger(settle_fall_ns, settle_rise_ns)
 echo "settle_ns = $&settle_ns"
 
 * bit 0 step, for the record, before the bits return to the preset
 let t_step0 = 0
 meas tran t_step0 when v(bit0_source)=$&half rise=1
-let t_final0 = t_step0 + 100n
+let t_final0 = t_step0 + 75n
 meas tran top_final0 find v(top) at=$&t_final0
 let bit0_step_lsb = (top_final0 - top_final)/lsb
 echo "bit0_step_lsb = $&bit0_step_lsb"
@@ -130,7 +147,6 @@ echo "bit0_step_lsb = $&bit0_step_lsb"
 * and gate to drain of every device in the switch. Each logic inverter drives
 * its own node, which reaches the gates behind a kit resistor.
 define peak(a, b) vecmax(abs(a - b))
-define larger(a, b) a*(a ge b) + b*(b gt a)
 define device(d, g, s) larger(larger(peak(d, s), peak(g, s)), peak(g, d))
 let stress_mpinv = device(v(xswitch.sample_b0), v(xswitch.sample_f), v(vdd))
 let stress_mninv = device(v(xswitch.sample_b0), v(xswitch.sample_f), 0)

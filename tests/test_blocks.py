@@ -135,9 +135,15 @@ def test_garbled_mismatch_coefficient_fails(text):
         blocks.mismatch_coefficient(text)
 
 
-@pytest.mark.parametrize("text", ["", NETLIST.replace("XC0_0 top bot[0] sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
-                                                      "XC0_0 top bot[0] sky130_fd_pr__cap_mim_m3_1 w=2 l=1"),
-                                  NETLIST.replace("w=1 l=1\n.ends", "w=1 l=1 m=2\n.ends"),
+def test_unit_size_is_the_size_most_units_share():
+    odd = NETLIST.replace("XC0_0 top bot[0] sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
+                          "XC0_0 top bot[0] sky130_fd_pr__cap_mim_m3_1 w=1 l=1.25")
+    assert blocks.unit_size(odd) == (1.0, 1.0)
+
+
+@pytest.mark.parametrize("text", ["", NETLIST.replace("w=1 l=1\n.ends", "w=1 l=1 m=2\n.ends"),
+                                  NETLIST.replace("XC1_1 top bot[1] sky130_fd_pr__cap_mim_m3_1 w=1", "XC1_1 top bot[1] sky130_fd_pr__cap_mim_m3_1 w=2")
+                                  .replace("XC0_0 top bot[0] sky130_fd_pr__cap_mim_m3_1 w=1", "XC0_0 top bot[0] sky130_fd_pr__cap_mim_m3_1 w=3"),
                                   NETLIST.replace(".subckt cdac", ".subckt cdac_old")])
 def test_mixed_or_missing_units_fail(text):
     with pytest.raises(ValueError):

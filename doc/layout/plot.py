@@ -27,5 +27,7 @@ def plot(gds, png, width=900, labels=True):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot.py GDS_FOLDER PNG_FOLDER")
-    for cell in ("comparator", "sr_latch"):
+    for cell in ("comparator", "sr_latch", "cdac_driver", "bootstrap_switch"):
         plot(os.path.join(sys.argv[1], cell + ".gds"), os.path.join(sys.argv[2], cell + ".png"))
+    # port labels would hide the array's units
+    plot(os.path.join(sys.argv[1], "cdac.gds"), os.path.join(sys.argv[2], "cdac.png"), width=700, labels=False)
