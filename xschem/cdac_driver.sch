@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=vss}
 T {Bottom-plate drivers, one per bit. The output inverter runs from vref, so a high in[k] puts bot[k] at vref.} -400 -760 0 0 0.35 0.35 {}
 T {The output PMOS gate swings to vdd, above its vref source, which only turns it harder off.} -400 -720 0 0 0.3 0.3 {}
 T {bit 9} 0 -660 0 0 0.3 0.3 {}
+T {pre-inverters 1/0.5 um in every bit, ample for the 10 fF of bit 9's output gates} 60 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MPPRE9
 L=0.15
 W=1
@@ -66,7 +67,7 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l9 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l10 sig_type=std_logic lab=drive_n[9]}
 C {devices/lab_pin.sym} 20 -210 0 0 {name=l11 sig_type=std_logic lab=bot[9]}
 C {devices/lab_pin.sym} 20 -240 0 0 {name=l12 sig_type=std_logic lab=vref}
-T {1.3 ns tau on 1.4 pF at ss_cold, margin for wiring} 60 -260 0 0 0.25 0.25 {}
+T {sized for the rise from vref, the slower edge: 29 ns to 1/4 LSB at ss_cold} 60 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNOUT9
 L=0.15
 W=1.5
@@ -743,54 +744,3 @@ C {devices/lab_pin.sym} 3800 -130 0 0 {name=l157 sig_type=std_logic lab=bot[0]}
 C {devices/lab_pin.sym} 3760 -100 0 0 {name=l158 sig_type=std_logic lab=drive_n[0]}
 C {devices/lab_pin.sym} 3800 -70 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3800 -100 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1400 0 0 {name=Cw9
-m=1
-value=1f}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=lw1 sig_type=std_logic lab=drive_n[9]}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=lw101 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 150 1400 0 0 {name=Cw8
-m=1
-value=1f}
-C {devices/lab_pin.sym} 150 1370 0 0 {name=lw2 sig_type=std_logic lab=drive_n[8]}
-C {devices/lab_pin.sym} 150 1430 0 0 {name=lw102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 1400 0 0 {name=Cw7
-m=1
-value=1f}
-C {devices/lab_pin.sym} 300 1370 0 0 {name=lw3 sig_type=std_logic lab=drive_n[7]}
-C {devices/lab_pin.sym} 300 1430 0 0 {name=lw103 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 450 1400 0 0 {name=Cw6
-m=1
-value=1f}
-C {devices/lab_pin.sym} 450 1370 0 0 {name=lw4 sig_type=std_logic lab=drive_n[6]}
-C {devices/lab_pin.sym} 450 1430 0 0 {name=lw104 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 1400 0 0 {name=Cw5
-m=1
-value=1f}
-C {devices/lab_pin.sym} 600 1370 0 0 {name=lw5 sig_type=std_logic lab=drive_n[5]}
-C {devices/lab_pin.sym} 600 1430 0 0 {name=lw105 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 750 1400 0 0 {name=Cw4
-m=1
-value=1f}
-C {devices/lab_pin.sym} 750 1370 0 0 {name=lw6 sig_type=std_logic lab=drive_n[4]}
-C {devices/lab_pin.sym} 750 1430 0 0 {name=lw106 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 1400 0 0 {name=Cw3
-m=1
-value=1f}
-C {devices/lab_pin.sym} 900 1370 0 0 {name=lw7 sig_type=std_logic lab=drive_n[3]}
-C {devices/lab_pin.sym} 900 1430 0 0 {name=lw107 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1050 1400 0 0 {name=Cw2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1050 1370 0 0 {name=lw8 sig_type=std_logic lab=drive_n[2]}
-C {devices/lab_pin.sym} 1050 1430 0 0 {name=lw108 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 1400 0 0 {name=Cw1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=lw9 sig_type=std_logic lab=drive_n[1]}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=lw109 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1350 1400 0 0 {name=Cw0
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1350 1370 0 0 {name=lw10 sig_type=std_logic lab=drive_n[0]}
-C {devices/lab_pin.sym} 1350 1430 0 0 {name=lw110 sig_type=std_logic lab=vss}
-T {Cw0 to Cw9 are estimated wire loads between the stages, to drop once the block is drawn. The bottom-plate wires are in the DAC.} 0 1470 0 0 0.25 0.25 {}
