@@ -6,13 +6,6 @@ from pathlib import Path
 
 BITS = 10
 
-# Estimated wire loads, to drop once the array is drawn. The top plate gets
-# about 4 % of the 2.7 pF array. A bottom-plate net gets a fixed run to its
-# driver plus a share per unit.
-TOP_WIRE_FF = 110
-BOTTOM_WIRE_FIXED_FF = 5
-BOTTOM_WIRE_PER_UNIT_FF = 0.25
-
 
 def unit(name, top, bottom):
     # w and l in um; no mf or m, so every unit keeps its own mismatch draw
@@ -33,12 +26,6 @@ def netlist():
 
     lines.append("* dummy unit, bottom plate held at vss")
     lines.append(unit("CDUMMY", "top", "vss"))
-
-    lines.append("* estimated wire loads, to drop once the array is drawn")
-    lines.append(f"CWTOP top vss {TOP_WIRE_FF}f")
-    for bit in reversed(range(BITS)):
-        load = BOTTOM_WIRE_FIXED_FF + BOTTOM_WIRE_PER_UNIT_FF * 2 ** bit
-        lines.append(f"CWBOT{bit} bot[{bit}] vss {load:g}f")
 
     lines.append(".ends cdac")
     return "\n".join(lines) + "\n"
