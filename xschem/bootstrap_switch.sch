@@ -315,32 +315,6 @@ C {devices/lab_pin.sym} 2180 -560 0 0 {name=l70 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 2220 -530 0 0 {name=l71 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 2220 -560 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {840 Ohm at 1.2 V in at ss_cold, kept narrow for charge injection} 2260 -580 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 400 0 0 {name=Cw1
-m=1
-value=2f}
-C {devices/lab_pin.sym} 0 370 0 0 {name=lw1 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 0 430 0 0 {name=lw101 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 150 400 0 0 {name=Cw2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 150 370 0 0 {name=lw2 sig_type=std_logic lab=boost_top}
-C {devices/lab_pin.sym} 150 430 0 0 {name=lw102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 400 0 0 {name=Cw3
-m=1
-value=1f}
-C {devices/lab_pin.sym} 300 370 0 0 {name=lw3 sig_type=std_logic lab=boost_bot}
-C {devices/lab_pin.sym} 300 430 0 0 {name=lw103 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 450 400 0 0 {name=Cw4
-m=1
-value=0.5f}
-C {devices/lab_pin.sym} 450 370 0 0 {name=lw4 sig_type=std_logic lab=gate_ctl}
-C {devices/lab_pin.sym} 450 430 0 0 {name=lw104 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 400 0 0 {name=Cw5
-m=1
-value=1f}
-C {devices/lab_pin.sym} 600 370 0 0 {name=lw5 sig_type=std_logic lab=sample_b}
-C {devices/lab_pin.sym} 600 430 0 0 {name=lw105 sig_type=std_logic lab=vss}
-T {Cw1 to Cw5 are estimated wire loads, to drop once the block is drawn.} 0 470 0 0 0.25 0.25 {}
 T {edge filters} 500 -660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -560 0 0 {name=RIN
 L=84
