@@ -22,8 +22,8 @@ vref vref_source 0 pwl(0 0 200n {vref})
 rref vref_source vref 10
 vlogic vlogic 0 {vdd}
 
-* input, stepping away from the held level 20 ns after the sampling instant
-vsource source 0 pwl(0 {vin_level} 1097.5n {vin_level} 1107.5n 0 3620n 0 3630n {vin_level})
+* input, stepping away from the held level 40 ns after the sampling instant
+vsource source 0 pwl(0 {vin_level} 1117.5n {vin_level} 1127.5n 0 3620n 0 3630n {vin_level})
 rsource source vin 1k
 
 * switch, array and drivers
@@ -95,14 +95,15 @@ meas tran track_error find err at=$&t_sample
 let track_error_lsb = abs(track_error)/lsb
 echo "track_error_lsb = $&track_error_lsb"
 
-* pedestal from charge injection, 10 ns after the instant
-let t_held = t_sample + 10n
+* pedestal from charge injection, 35 ns after the instant. The drawn switch's
+* edge filters open it 12 ns after the instant at tt and 22 ns at ss_cold.
+let t_held = t_sample + 35n
 meas tran pedestal find err at=$&t_held
 let pedestal_lsb = pedestal/lsb
 echo "pedestal_lsb = $&pedestal_lsb"
 
 * droop over the 1.8 us of a conversion, DAC still, from after the input step
-let t_held = t_sample + 40n
+let t_held = t_sample + 60n
 let t_end = t_held + 1.8u
 let droop_lsb = 1e9
 meas tran held_start find v(top) at=$&t_held
