@@ -44,7 +44,7 @@ $(BUILD)/xschem/kotrel_analog.top.spice: $(BUILD)/xschem/kotrel_analog.spice
 # One Magic script draws both cells. Magic waits at its prompt after a script error, so stdin
 # is closed, and the old GDS is removed so that a failed run leaves none.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-$(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds &: layout/comparator.tcl
+$(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds &: layout/comparator.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/magic.log 2>&1
@@ -52,7 +52,7 @@ $(BUILD)/layout/comparator.gds $(BUILD)/layout/sr_latch.gds &: layout/comparator
 	@test -s $(BUILD)/layout/comparator.gds && test -s $(BUILD)/layout/sr_latch.gds
 
 # The DAC array, the drivers and the bootstrap switch, one script and one log a cell
-$(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN)): $(BUILD)/layout/%.gds: layout/%.tcl
+$(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN)): $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1

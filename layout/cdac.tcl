@@ -6,8 +6,7 @@
 # to 0 and the termination unit. Top plates run up metal4 lines over the columns to the top bus in
 # the north, and the bottom plates reach their buses west of the array.
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
+source [file join [file dirname [info script]] draw.tcl]
 
 # unit capacitor, w along x and l along y (um), as in xschem/cdac.py
 set unit_size {1.0 1.0}
@@ -18,19 +17,7 @@ lassign $unit_size w l
 set pitch 2.8
 set last 33
 
-# Geometry helpers (um)
-
-proc r {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
-    box [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
-    paint $layer
-}
-
-proc tag {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-}
+# Grid and the array's own vias and wires, which take the place of the shared ones
 
 proc at {index} { return [expr {$index*$::pitch}] }
 
