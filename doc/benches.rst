@@ -78,21 +78,27 @@ ngspice run uses one thread, and no bench reads another bench's results.
        reset_unknowns (unknown outputs after reset and reset-state errors).
        See the SAR logic page.
    * - sampler
-     - deck, design only
+     - deck, every corner in signoff/cdac_driver.toml, design only in
+       signoff/kotrel.toml
      - benches/sampler.sp runs one side (switch, DAC array and drivers) and
-       prints the track error, the hold droop, bit 9's settling time, the
-       boost voltage at the first sampling edge, and max_stress_v, the peak
-       drain-source, gate-source or gate-drain voltage of any device of the
-       switch over the whole run, which the plan holds to vdd. Two short
-       tracks close the switch from 1.2 V onto 0 V and back to reach the
-       worst edges. No row uses it.
+       prints the track error, the pedestal and the hold droop, the boost
+       voltage at the first sampling edge, bit 9's settling time on its
+       falling step (settle_fall_ns, the n side's, through the driver's
+       NMOS) and on its rising step (settle_rise_ns, the p side's, through
+       the vref PMOS), settle_ns, the slower of the two, which the drivers'
+       row holds to 60 ns, and max_stress_v, the peak drain-source,
+       gate-source or gate-drain voltage of any device of the switch over
+       the whole run, which the plan holds to vdd. Two short tracks close
+       the switch from 1.2 V onto 0 V and back to reach the worst edges.
    * - track_hold
-     - deck, design only
+     - deck, every corner in signoff/bootstrap_switch.toml, design only in
+       signoff/kotrel.toml
      - benches/track_hold.sp holds 15 DC levels across a -1 dBFS sine, each
        tracked for 577 ns as in a conversion, and benches/track_hold.py fits
        the odd part of the held transfer curve. It prints the model's terms
-       (gain, c3_per_v2, c5_per_v4) and hd3_db and hd5_db. No row uses it
-       directly. The model and adc benches run the same deck at their corner.
+       (gain, c3_per_v2, c5_per_v4) and hd3_db and hd5_db. The switch's row
+       holds hd3_db to -70 dB. The model and adc benches run the same deck at
+       their corner.
    * - comparator_noise
      - deck, design only
      - benches/comparator_noise.sp prints the comparator's input-referred
@@ -100,11 +106,17 @@ ngspice run uses one thread, and no bench reads another bench's results.
        over the noise bandwidth 1/(2T). No row uses it directly. The model
        bench runs the same deck at its corner.
    * - dac_weights
-     - deck, design only
+     - deck, every corner in signoff/cdac.toml, design only in
+       signoff/kotrel.toml
      - benches/dac_weights.sp prints each side's top-plate total and each
        bit's share of it, from AC runs with the switches open and the
-       comparator on the top plates. The model and adc benches run the same
-       deck at their corner.
+       comparator on the top plates. Its post script, benches/dac_weights.py,
+       prints each bit's error against its unit count (the bit over the mean
+       unit of the other bits, less its unit count), bit_error_lsb, the
+       worst of both sides, which the array's row holds to 0.25 LSB, and
+       parasitic_share_pct, the top plate's capacitance beyond the units
+       over its total. The model and adc benches run the same deck at their
+       corner.
 
 The inputs are driven from ideal sines through 1 kOhm, the reference through
 10 Ohm, and the clock and reset as pulses with 1 ns edges through 50 Ohm. The

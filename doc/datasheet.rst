@@ -5,7 +5,7 @@ Kotrel is a 10-bit, 400 kS/s differential SAR ADC macro on SKY130 (sky130A).
 It digitises the receive channel of an electromagnetic tracking sensor in a
 bronchoscope tip, where a planar pickup coil and a 60 dB amplifier deliver a
 20 kHz tone. The tracking loop looks at that tone through a 100 Hz band, and
-in that band Kotrel adds about 17 uV rms, well under the coil's own 46 uV.
+in that band Kotrel adds about 17 uV to 18 uV rms, well under the coil's own 46 uV.
 
 The macro holds five analog blocks and the SAR logic. A bootstrapped switch
 on each side samples the input onto the top plates of a binary MIM capacitor
@@ -34,10 +34,11 @@ those of ``make datasheet``, which runs the model, adc and decision_curve
 benches at tt, ss_cold and ff_hot and the power bench at tt, each with no
 mismatch sample (``signoff sim signoff/kotrel.toml BENCH --corner
 tt,ss_cold,ff_hot --samples 0 --out build/datasheet/BENCH``). In those runs
-the comparator, the SR latch and the kit buffers that stand for the logic's
-output cells are extracted from their layout (capacitance only), and the
-bootstrap switch, the DAC and its drivers are schematics with estimated wire
-loads. Model figures come from the real-number model (model/kotrel_model.sv)
+all five analog blocks (bootstrap switches, DAC arrays, drivers, comparator
+and SR latch) and the kit buffers that stand for the logic's output cells are
+extracted from their layout (capacitance only). The top level joining them
+is still a schematic, with estimated wire loads between the blocks. Model
+figures come from the real-number model (model/kotrel_model.sv)
 driving the SAR logic in Icarus, with parameters that the model bench
 simulates at the same corner. The comparator's noise is an estimate from
 .noise, because ngspice has no periodic noise analysis. The crossings of the
@@ -212,61 +213,62 @@ benches read worse there.
      -
      - vref 1.2 V, 1 LSB = 2.34 mV
    * - Gain error (%)
-     - +3.37 (ss_cold)
-     - +4.46
-     - +5.95 (ff_hot)
+     - +2.22 (ss_cold)
+     - +2.86
+     - +3.66 (ff_hot)
      - Best-fit amplitude of 20 transistor codes against the 456.32 LSB
-       input (476.65 LSB at tt). The top-plate parasitic shrinks every DAC
-       step. adc bench, transistors.
+       input (469.39 LSB at tt). The top-plate parasitic shrinks every DAC
+       step. adc bench, extracted blocks.
    * - Offset (LSB)
+     - 0.00 (tt)
      - 0.00
-     - 0.00
-     - 0.00
-     - Best-fit mid-code less 511.5, no mismatch. adc bench, transistors.
-       With mismatch the comparator's offset dominates (below).
+     - +0.05 (ss_cold, ff_hot)
+     - Best-fit mid-code less 511.5, no mismatch. adc bench, extracted
+       blocks. With mismatch the comparator's offset dominates (below).
    * - Code error from best-fit sine (LSB)
      -
-     - 0.30
-     - 0.48 (ff_hot)
-     - 20 conversions, 20 kHz, -1 dBFS (0.35 at ss_cold). adc bench,
-       transistors. Row limit 2 LSB.
+     - 0.38
+     - 0.66 (ss_cold)
+     - 20 conversions, 20 kHz, -1 dBFS (0.57 at ff_hot). adc bench,
+       extracted blocks. Row limit 2 LSB.
    * - Model against transistor codes (LSB)
-     - 0 (ss_cold)
-     - 0
-     - 1 (ff_hot)
+     - 1
+     - 1
+     - 1
      - The same sine, model with noise off. adc bench. Row limit 1 LSB.
    * - In-band noise, 100 Hz at 20 kHz (uV rms)
-     - 16.16 (ss_cold)
-     - 17.47
-     - 17.47 (tt)
+     - 16.58 (ff_hot)
+     - 16.77
+     - 17.79 (ss_cold)
      - 2^18 conversions at bin 13109 (20002.7 Hz), -1 dBFS, nominal array,
        referred to the input by the fitted gain. Model bench, model. Row
        limit 30 uV.
    * - Near-synchronous in-band noise (uV rms)
-     - 25.02 (ss_cold)
-     - 27.55
-     - 35.65 (ff_hot)
+     - 27.05 (ss_cold)
+     - 44.70
+     - 49.31 (ff_hot)
      - Tone at bin 13107 (19999.7 Hz), where quantizer harmonics fold into
-       the band. Worst of the nominal array and the worst SNDR draw only.
-       Model bench, model. No row.
+       the band. Worst of the nominal array and the worst SNDR draw only
+       (the nominal array alone reads 24.8 uV to 27.1 uV). Model bench,
+       model. No row.
    * - SNDR at 20 kHz, -1 dBFS (dB)
-     - 58.90 (ff_hot)
-     - 59.41
-     - 59.54 (ss_cold)
+     - 58.83 (ff_hot)
+     - 59.27
+     - 59.39 (ss_cold)
      - Whole Nyquist band, 2^14 conversions, worst of ten fixed MIM
        mismatch draws. Model bench, model. Row limit 56 dB, stretch 58 dB.
    * - ENOB at -1 dBFS (bits)
-     - 9.49 (ff_hot)
-     - 9.58
-     - 9.60 (ss_cold)
+     - 9.48 (ff_hot)
+     - 9.55
+     - 9.57 (ss_cold)
      - (SNDR - 1.76 dB) / 6.02 dB from the SNDR row above.
    * - HD3 at 20 kHz, -1 dBFS (dB)
-     - -90.81 (tt)
-     - -90.81
-     - -80.88 (ff_hot)
+     - -87.33 (ss_cold)
+     - -83.00
+     - -78.10 (ff_hot)
      - Model bench, model, with the track-and-hold's terms fitted at the
-       corner. The track_hold bench alone reads -78.89 dB at the sf_cold
-       crossing (schematic).
+       corner. The track_hold bench alone reads -79.18 dB at ff_hot and
+       -80.19 dB at the worst crossings (ff_hot_low, sf_cold), extracted.
    * - Comparator offset sigma (mV)
      -
      - 6.43
@@ -286,7 +288,7 @@ benches read worse there.
      - 5.62 (ss_cold)
      - cmp_clk to q, the slower sign, no mismatch. decision_curve bench,
        extracted. The row's run reads 6.14 ns worst of 40 mismatch samples
-       at ss_cold (limit 20 ns), and the crossings 5.58 ns at ss_cold_clow.
+       at ss_cold (limit 20 ns), and the crossings 5.62 ns at ss_cold_clow.
    * - Comparator input noise (mV rms)
      - 0.441 (ss_cold)
      - 0.466
@@ -295,21 +297,22 @@ benches read worse there.
        bench. 0.414 mV at the ff_cold crossing. The plan's floor of 0.5 mV
        is missed at tt and ss_cold (signoff/pending).
    * - Sampling noise, differential (uV rms)
-     - 45.4 (ss_cold)
-     - 54.1
-     - 66.4 (ff_hot)
+     - 44.3 (ss_cold)
+     - 52.5
+     - 63.8 (ff_hot)
      - sqrt(kT/C) of each top plate at its simulated capacitance. Model
        bench.
    * - Power, bootstrap switches (uW)
      -
-     - 0.59
+     - 0.76
      -
-     - power bench at tt, transistors, 20 conversions of the -1 dBFS sine
+     - power bench at tt, extracted blocks, 20 conversions of the -1 dBFS
+       sine
    * - Power, DAC drivers (uW)
      -
-     - 2.43
+     - 2.92
      -
-     - of which 2.33 uW from vref
+     - of which 2.80 uW from vref
    * - Power, comparator (uW)
      -
      - 3.16
@@ -317,14 +320,14 @@ benches read worse there.
      -
    * - Power, SR latch (uW)
      -
-     - 0.06
+     - 0.07
      -
      -
    * - Power, analog total (uW)
      -
-     - 6.25
+     - 6.91
      -
-     - vdd 3.91 uW, vref 2.33 uW
+     - vdd 4.10 uW, vref 2.80 uW
    * - Power, SAR logic (uW)
      -
      - 18.95
@@ -333,21 +336,23 @@ benches read worse there.
        conversions. 16.21 uW with the flow's default activity.
    * - Power, total (uW)
      -
-     - 25.2
+     - 25.9
      -
      - Row limit 80 uW at tt.
    * - Walden figure of merit (fJ/step)
      -
-     - 82.5
+     - 86.1
      -
      - P / (2^ENOB fs) at tt with the -1 dBFS ENOB
-   * - Drawn area (um2)
+   * - Drawn area of the blocks (um2)
      -
-     - 587
+     - 24817
      -
-     - comparator 535, SR latch 52 (layout/comparator.tcl). The routed
-       logic takes a 4857 um2 die (flow/). The switches, DAC and drivers
-       are not drawn yet.
+     - Two DAC arrays of 10448, two driver columns of 414, two switches of
+       1253, the comparator (535) and the SR latch (52), from signoff's
+       area figure of each analog configuration (doc/layout.md). The macro
+       is not assembled yet, so its own area is not known. The routed logic
+       takes a 4857 um2 die (flow/).
 
 Power is specified at tt only, and the power bench runs only there. Linearity
 (DNL and INL from a long ramp or histogram on the model) has not been run, so
@@ -366,8 +371,8 @@ Curves
 .. figure:: datasheet/codes.png
 
    The 20 transistor codes at tt against their best-fit sine, and the
-   distance of each from it. adc bench at tt, comparator and latch
-   extracted, the rest schematic, ``make datasheet``.
+   distance of each from it. adc bench at tt, every block extracted,
+   ``make datasheet``.
 
 .. figure:: datasheet/decision.png
 

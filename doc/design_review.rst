@@ -116,8 +116,8 @@ where that run does not exist yet.
        script alike) reads 23.0 ns (31 of 80 decisions over) in the decision row at ss_cold, whose
        limit is 20 ns, and fault_layout (a via left out of the layout
        script) fails LVS of signoff/comparator.toml. fault_circuit_model
-       (the DAC's top-plate wire load typed as 1100 fF for 110 fF) gives an
-       SNDR of 18.0 dB to 23.8 dB against the 56 dB row, and fault_logic (the
+       (bit 8 of the DAC drawn and typed 1 um by 1.25 um, see B2) gives an
+       SNDR of 24.52 dB at tt against the 56 dB row, and fault_logic (the
        result taken before the last decision is stored) gives 3130 failures
        in the logic bench.
    * - R10
@@ -153,7 +153,9 @@ the layout, and are kept here in the same form.
        filtered. The peak is 3 mV to 10 mV over vdd at the sign-off corners
        and 29 mV at ss_cold_clow, from Miller kicks and a dip of boost_bot,
        after three recorded attempts. Still open (switch_overstress).
-     - sampler at every corner and crossing (max_stress_v).
+     - sampler at every corner and crossing (max_stress_v). On the drawn
+       switch the peak is 7 to 11 mV over vdd at the sign-off corners and
+       23 mV at ss_cold_clow (extracted, doc/layout.md, doc/crossings.rst).
    * - D2
      - The held pedestal's third harmonic used the whole 70 dB distortion
        allowance (the first switch read -72.1 dB at ff_hot on the
@@ -165,7 +167,9 @@ the layout, and are kept here in the same form.
        sampling instant grew to about 4 ns with the edge filters. The DC
        benches cannot see that, and no transistor run at 20 kHz resolves
        distortion at this level yet, so it stays a risk for the sndr row.
-     - track_hold at every corner and crossing (hd3_db, hd5_db).
+     - track_hold at every corner and crossing (hd3_db, hd5_db), and the
+       hd3 row of signoff/bootstrap_switch.toml on the drawn switch: -82.5,
+       -86.6 and -78.9 dB at tt, ss_cold and ff_hot, extracted.
    * - D3
      - The drawn comparator carries 4.8 fF of wiring on each first-stage
        node, ten times the schematic's estimate, which takes its noise
@@ -185,3 +189,89 @@ low-resting outputs, the constant 0.6 V common mode, top plates within 0 V to
 1.2 V during switching and on overrange, the DAC range, the MIM figures, the
 noise table, kT/C and hold droop, the bit-cycle and tracking budgets, the DAC
 energy, the flop count, and the CI critical path.
+
+Review of the drawn blocks and the faster mode
+----------------------------------------------
+
+The plan for drawing the DAC, the drivers and the switches, assembling the
+macro, and adding an 800 kS/s mode with a leaner logic was reviewed once the
+specification was met, by a reviewer who had no part in it and read the
+specification, the plan and the design as built. It worked by reading and
+arithmetic against the kit's rule decks and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - Rows of different bits stacked at about 2 um put each capm 0.70 um
+       from the next row's metal3, against 1.34 um in Magic's capm.11 and
+       1.2 um between bottom plates in the KLayout deck's capm.2b. Every
+       inner row boundary and the dummy ring fail DRC.
+     - high
+     - One uniform pitch in both directions, split rows included. The drawn
+       pitch is 2.8 um rather than the 2.5 um planned, because a via2 beside
+       a lone unit of the middle rows needs metal3 0.445 um from its capm
+       (doc/failures/layout-dac-pitch.md).
+     - DRC of signoff/cdac.toml in both decks (zero errors), and its
+       bit_error row: 0.071 LSB at tt, 0.055 LSB at ss_cold and 0.092 LSB
+       at ff_hot against 0.25 LSB (``signoff run signoff/cdac.toml``,
+       extracted).
+   * - B2
+     - The planted model fault typed the top-plate wire estimate ten times
+       too large. Drawing the array removes that estimate, so the patch no
+       longer applies. The logic power cut breaks the logic fault's patch
+       the same way.
+     - high
+     - The model fault moved into the DAC: bit 8's units are drawn and typed
+       1 um by 1.25 um in layout/cdac.tcl and xschem/cdac.py alike (55.7 LSB
+       heavy), so LVS matches. An ideal SAR with that weight gives 23.9 dB,
+       worked out before planting. The logic fault is rebased when the RTL
+       changes, which has not happened yet.
+     - The faults check of ``signoff run signoff/kotrel.toml``
+       (fault_circuit_model on spec:sndr). A patched copy read 24.52 dB at
+       tt (``signoff sim signoff/kotrel.toml model --corner tt``).
+   * - B3
+     - At 10.4 MHz a half cycle is 48 ns and the logic's outputs may leave
+       5 ns late. A driver that just meets 60 ns leaves 2.4 LSB at the
+       comparator. Only the n side's falling step had been timed, and the
+       sampler and track-and-hold benches track for 577 ns, not 288 ns.
+     - medium
+     - The sampler bench now times bit 9's rising step through the vref PMOS
+       (the p side) as well as its falling step, and the driver row takes
+       the slower. The 800 kS/s mode, its 35 ns settling row and the 288 ns
+       track are not built yet.
+     - settle row of signoff/cdac_driver.toml for 400 kS/s: 28.6 ns worst,
+       at ss_cold on the rise (extracted). Nothing covers the faster mode
+       yet.
+   * - B4
+     - CI took 20.5 minutes, 9.3 of them in the faults. The mode's rows at
+       three corners and three new analog configurations add 8 to 11
+       minutes, past the 30 minute aim.
+     - medium
+     - Only the mode's conversion and power at tt are to run in CI, and
+       doc/benches.rst keeps the measured CI time. The three new analog
+       configurations are in CI now. The mode is not built yet.
+     - CI time in doc/benches.rst.
+   * - B5
+     - Once kotrel_analog is drawn, its extracted netlist has one vdd and one
+       vref net, so the power bench cannot place a meter per block, and
+       including the schematic top beside it would simulate the schematic.
+     - low
+     - The drawn macro is to bring out a supply pin per block, or the
+       per-block split leaves the datasheet. The macro is not drawn yet, so
+       the benches still include the schematic top around the five
+       extracted blocks and the meters still work.
+     - Nothing yet: the drawn macro does not exist.
+
+The reviewer also found these sound: the dac_p inverters and the clock-gated
+result register through the reset test, the comparator's decision and the
+288 ns track at 48 ns half cycles, the 3 dB noise claim of the faster mode,
+the power of both modes, and a top-plate share near 2 % for the drawn array
+at ff_hot. The drawn array reads 3.26 % at ff_hot in the dac_weights bench,
+inside the 5 % budget.

@@ -227,14 +227,16 @@ Extra top-plate load   Codes    Amplitude (LSB)  SNDR (dB)
 990 fF                 0-1023   573.9            20.71
 =====================  =======  ===============  =========
 
-The planted fault fault_circuit_model types the estimated top-plate wire load
-in xschem/cdac.py as 1100 fF instead of 110 fF (an extra zero) and writes the
-array out again. The model bench then reads a top-plate total of 3818 fF at
-tt and an attenuation of 0.709, and its sndr_db falls to 20.71 dB at tt,
-23.84 dB at ss_cold and 18.01 dB at ff_hot, against the 56 dB row. These
-figures come from ``signoff sim signoff/kotrel.toml model`` on a patched copy
-of the tree (tt and ss_cold together, ff_hot alone). The fault names the sndr
-row, because noise_uv stays within its limit there (11.4 uV to 13.0 uV).
+The planted fault fault_circuit_model draws bit 8's 256 DAC units 1 um by
+1.25 um instead of 1 um by 1 um, in layout/cdac.tcl and xschem/cdac.py alike,
+so that LVS of the array still matches. With the kit's edge growth each unit
+goes from 1.15 x 1.15 to 1.15 x 1.40 um2, so bit 8 is 55.7 LSB heavy. An ideal
+SAR with that one weight wrong reads 23.9 dB at -1 dBFS (a numpy model of the
+conversion, worked out before the fault was planted). The model bench takes
+its bit weights from the extracted array and reads 24.52 dB at tt against the
+56 dB row, with hd3_db at -31.1 dB, from ``signoff sim signoff/kotrel.toml
+model --corner tt`` on a patched copy of the tree. The other two corners were
+not run by hand; the faults check of ``signoff run`` runs all three.
 
 Model agreement
 ---------------

@@ -30,57 +30,62 @@ for the logic. One conversion takes 13 cycles of a 5.2 MHz clock.
 
 ## Results
 
-The comparator and the SR latch are drawn in Magic (layout/comparator.tcl), and
-every bench simulates them as extracted from that layout (capacitance only),
+Every analog block is drawn in Magic by a short script in layout/, and every
+bench simulates the blocks as extracted from their layout (capacitance only),
 with the kit buffers that stand for the logic's output cells extracted from
-the kit's layout. The other blocks are simulated as schematics with estimated
-wire loads. Each
-figure names the run that made it. The comparator's noise figures are
-estimates from .noise, since ngspice has no periodic noise analysis.
+the kit's layout. The top level that joins the blocks is still the schematic
+kotrel_analog.sch, with estimated wire loads between the blocks. Each figure
+names the run that made it. The comparator's noise figures are estimates from
+.noise, since ngspice has no periodic noise analysis.
 
 | Row (specification's limit) | Figure | Source and run | Status |
 |---|---|---|---|
-| conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.30 LSB | transistors (comparator, latch and kit buffers extracted, the rest schematic), `make datasheet` (adc at tt, ss_cold, ff_hot) | met |
-| conversion: the same at every corner | 0.30 LSB at tt, 0.35 LSB at ss_cold, 0.48 LSB at ff_hot | the same run | met |
-| model_agreement: model codes within 1 LSB of transistor codes, noise off, the same sine | 0 LSB at tt and ss_cold, 1 LSB at ff_hot | the same run, model against transistors | met |
-| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 6.14 ns worst of 80 decisions | extracted, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | met |
-| comparator_offset: sigma of 40 samples at tt, 10 mV or less | 6.43 mV extracted, 5.74 mV on the schematic | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 2`, and the same with `--schematic` | met |
-| noise: input-referred in 100 Hz around 20 kHz, 30 uV or less | 17.47 uV at tt, 16.16 uV at ss_cold, 17.36 uV at ff_hot | model, with the comparator's .noise estimate and kT/C simulated at the corner, `make datasheet` (model bench) | met |
-| sndr: 20 kHz at -1 dBFS, worst corner, 56 dB or more | 58.90 dB at ff_hot (59.41 dB at tt, 59.54 dB at ss_cold), worst of ten mismatch draws | model, the same run | met |
-| sndr_stretch: the same, 58 dB or more (printed, gates nothing) | 58.90 dB at ff_hot | model, the same run | met |
-| power: analog on transistors plus routed logic at tt, 80 uW or less | 25.2 uW: analog 6.25 uW (comparator 3.16, drivers 2.43, switches 0.59, latch 0.06), logic 18.95 uW | transistors as above, and the routed logic with the tt library and a gate-level conversion run's activity, `make datasheet` (power bench) | met |
+| conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.38 LSB | transistors, every block extracted, `make datasheet` (adc at tt, ss_cold, ff_hot) | met |
+| conversion: the same at every corner | 0.38 LSB at tt, 0.66 LSB at ss_cold, 0.57 LSB at ff_hot | the same run | met |
+| model_agreement: model codes within 1 LSB of transistor codes, noise off, the same sine | 1 LSB at every corner | the same run, model against transistors | met |
+| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | DECISION_FIGURE | extracted, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | met |
+| comparator_offset: sigma of 40 samples at tt, 10 mV or less | 6.43 mV extracted, 5.74 mV on the schematic | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 1`, and the same with `--schematic` in an earlier run | met |
+| noise: input-referred in 100 Hz around 20 kHz, 30 uV or less | 16.77 uV at tt, 17.79 uV at ss_cold, 16.58 uV at ff_hot | model, with the comparator's .noise estimate and kT/C simulated at the corner on the extracted blocks, `make datasheet` (model bench) | met |
+| sndr: 20 kHz at -1 dBFS, worst corner, 56 dB or more | 58.83 dB at ff_hot (59.27 dB at tt, 59.39 dB at ss_cold), worst of ten mismatch draws | model, the same run | met |
+| sndr_stretch: the same, 58 dB or more (printed, gates nothing) | 58.83 dB at ff_hot | model, the same run | met |
+| power: analog on transistors plus routed logic at tt, 80 uW or less | 25.9 uW: analog 6.91 uW (comparator 3.16, drivers 2.92, switches 0.76, latch 0.07), logic 18.95 uW | transistors, every block extracted, and the routed logic with the tt library and a gate-level conversion run's activity, `make datasheet` (power bench) | met |
 | logic_bench: self-checking logic bench around the model, no failure | 0 failures in 5189 conversions | `signoff sim signoff/kotrel.toml logic` | met |
 | logic_reset: reset test in Icarus, no unknown output | 0 | the same run | met |
 | logic_routed: stock OpenROAD flow, no violation after routing | 0 | `signoff sim signoff/kotrel.toml flow` | met |
-| logic_setup_slack, logic_hold_slack: slow and fast corners with a 5% derate, no negative slack | setup 0.710 ns, hold 0.280 ns | the same run | met |
+| logic_setup_slack, logic_hold_slack: slow and fast corners with a 5% derate, no negative slack | setup 0.710 ns, hold 0.280 ns | the same run (and `make datasheet`) | met |
 
 The datasheet (doc/datasheet.rst) gives the electrical table over the three
 corners with its curves, and doc/model.rst, doc/logic.rst and doc/flow.rst
-describe the model, the logic benches and the flow.
+describe the model, the logic benches and the flow. doc/layout.md compares
+the whole ADC before and after the switches, arrays and drivers were drawn.
 
-`signoff run signoff/comparator.toml` holds the drawn comparator and latch on
-their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules,
-an LVS match, and a decision row at tt, ss_cold and ff_hot with no mismatch.
-The comparator is 535 um2 and the latch 52 um2 (`signoff run signoff/comparator.toml --only drc,lvs`).
+Each drawn block has an analog configuration in signoff/ that holds it on its
+own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
+LVS match, and one row at tt, ss_cold and ff_hot with no mismatch. Areas are
+signoff's figure for each cell.
 
-| Comparator | Latch |
-|---|---|
-| ![comparator layout](doc/layout/comparator.png) | ![SR latch layout](doc/layout/sr_latch.png) |
+| Block | Configuration and row | Figure (tt, ss_cold, ff_hot) | Area (um2) |
+|---|---|---|---|
+| comparator and sr_latch | signoff/comparator.toml, decision 1 mV beyond the offset, 20 ns or less | 3.7, 5.5, 2.7 ns | 535 and 52 |
+| cdac (one side) | signoff/cdac.toml, worst bit error against its unit count, 0.25 LSB or less | 0.071, 0.055, 0.092 LSB | 10448 |
+| cdac_driver (one side) | signoff/cdac_driver.toml, bit 9 settles to 1/4 LSB on its slower edge, 60 ns or less | 16.3, 28.6, 9.7 ns | 414 |
+| bootstrap_switch | signoff/bootstrap_switch.toml, third harmonic of the held pedestal, -70 dB or less | -82.5, -86.6, -78.9 dB | 1253 |
+
+| DAC array | Drivers | Bootstrap switch | Comparator | Latch |
+|---|---|---|---|---|
+| ![DAC array layout](doc/layout/cdac.png) | ![driver layout](doc/layout/cdac_driver.png) | ![bootstrap switch layout](doc/layout/bootstrap_switch.png) | ![comparator layout](doc/layout/comparator.png) | ![SR latch layout](doc/layout/sr_latch.png) |
 
 Two targets of the plan are still missed and stand in signoff/pending. The
 extracted comparator's noise estimate reads 0.442 mV at ss_cold, 0.466 mV at
 tt and 0.522 mV at ff_hot (`signoff sim signoff/kotrel.toml
 comparator_noise --corner tt,ss_cold,ff_hot -j 3`, extracted), under the
 0.5 mV dither floor of the noise budget at the first two, because the drawn
-first-stage nodes carry 4.8 fF of wiring (doc/comparator.md). The bootstrap
-switch's devices see 3 mV to 10 mV above vdd for a few nanoseconds at the
-sample edges at the sign-off corners (`signoff sim signoff/kotrel.toml sampler
---corner C`, schematic). The held pedestal's third harmonic reads -89.1 dB,
--83.8 dB and -81.2 dB at tt, ss_cold and ff_hot (`signoff sim
-signoff/kotrel.toml track_hold --corner C`, schematic), inside the 70 dB
-distortion allowance. doc/crossings.rst tables every block figure at the
-crossings of the ranges, and doc/mismatch.rst the whole ADC with three
-mismatch draws (0.46 to 0.63 LSB).
+first-stage nodes carry 4.8 fF of wiring (doc/comparator.md). The drawn
+bootstrap switch's devices see 7 mV to 11 mV above vdd for a few nanoseconds
+at the sample edges at the sign-off corners (`signoff sim signoff/kotrel.toml
+sampler --corner tt,ss_cold,ff_hot -j 1`, extracted). doc/crossings.rst
+tables every block figure at the crossings of the ranges, and
+doc/mismatch.rst the whole ADC with three mismatch draws (MISMATCH_RANGE).
 
 ## Pins
 
@@ -141,11 +146,11 @@ runs one bench at one corner.
 | xschem/ | one schematic and symbol per block, and the generator of the DAC array (cdac.py, which writes cdac.spice) |
 | rtl/ | the SAR logic |
 | model/ | the real-number model of the analog macro and its nominal parameters |
-| layout/ | the Magic script that draws the comparator and the SR latch (`make layout`), and a node capacitance reader |
+| layout/ | the Magic scripts that draw each block, one a file (the comparator and the SR latch share one), run by `make layout`, and a node capacitance reader |
 | flow/ | the OpenROAD flow configuration, constraints and script of the SAR logic (`make flow`) |
 | benches/ | ngspice decks, the whole-ADC, model, logic and power bench scripts and their measurement code, and the design-only configurations of the crossings and mismatch runs (`make crossings`, `make mismatch`) |
 | tests/ | pytest tests of the measurement code and the logic, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the models configuration of the macro, the analog configuration of the drawn comparator and latch, the copy of the locked limits, and the open items |
+| signoff/ | the models configuration of the macro, an analog configuration for each drawn block, the copy of the locked limits, and the open items |
 | doc/ | the datasheet and its plot script, the noise budget, the design review table, design notes, the crossing and mismatch records, the layout pictures and the notes on design failures |
 
 Build products go to build/ and are never committed, the GDS among them.

@@ -8,13 +8,13 @@ When sample falls, MLIFT lifts gate_ctl, which turns MTOP off and MDIS on, and M
 
 Every logic edge inside the switch is slowed to a few nanoseconds, because a fast edge kicks the node that the next inverter holds past the rail by its slope times the device's gate-drain capacitance and on-resistance. The sample pin reaches the input inverter through RIN (a 84 um kit high-resistance poly resistor, about 78 kOhm) with CPIN behind it, and each inverter drives its own node (sample_b0, sample_i0, hold0), which reaches the gates through a 59 kOhm resistor with a 4 um by 4 um MIM. MKICK and MLIFT are driven from the switch's own buffer (sample_i). The price is turn-off time: the gate comes within 0.3 V of vin 5 ns to 18 ns after the logic's edge, depending on corner and input, against 1 ns to 3 ns without the filters (see the overstress note).
 
-The DAC is 1024 units of sky130_fd_pr__cap_mim_m3_1 (1 um by 1 um, about 2.65 fF) a side. Bit k has 2^k units, and one dummy unit has its bottom plate on vss. It never switches, so its level does not enter the residue. xschem/cdac.py types out the array with every unit as its own instance, so each unit takes its own mismatch draw, and adds estimated wire loads of 110 fF on the top plate (about 4 % of the array) and 5 fF plus 0.25 fF a unit on each bottom plate.
+The DAC is 1024 units of sky130_fd_pr__cap_mim_m3_1 (1 um by 1 um, about 2.65 fF) a side. Bit k has 2^k units, and one dummy unit has its bottom plate on vss. It never switches, so its level does not enter the residue. xschem/cdac.py types out the array with every unit as its own instance, so each unit takes its own mismatch draw. It used to add estimated wire loads (110 fF on the top plate, 5 fF plus 0.25 fF a unit on each bottom plate). The array, the drivers and the switch are now drawn, and the benches take their wiring from the extracted layout instead (doc/layout.md).
 
 Each bit of cdac_driver is an inverter from vdd followed by an output inverter from vref, so a high in[k] puts bot[k] at vref. Bit 9 has a 4 um PMOS and a 1.5 um NMOS, and the widths halve bit by bit down to the 0.42 um minimum at bit 5.
 
 ## Results (schematic)
 
-Every figure below is from the schematic. Each row names its run, in which C is the corner.
+Every figure below is from the schematic as it stood before the blocks were drawn, with the wire estimates, and from the sampler bench before it timed bit 9's rise and read the pedestal at 35 ns. doc/layout.md has the extracted figures. Each row names its run, in which C is the corner.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
@@ -47,6 +47,6 @@ The track-and-hold bench holds 15 DC levels over 0.6 V +- 0.535 V, each after 57
 
 The first switch read -74.4 dB at tt, -78.6 dB at ss_cold and -72.1 dB at ff_hot on the same bench. The cure was the weak MBOT, which no longer draws vin down while the switch turns off (doc/failures/sampling-track-hold-distortion.md).
 
-The peak device voltage is still above vdd, by 3 mV to 10 mV at most corners and by 29 mV at ss_cold_clow, from Miller kicks on the logic nodes and on gate_ctl and from a dip of boost_bot below vss at the turn-on. It was 40 mV to 98 mV over before the edge filters, and 0.36 V to 0.59 V over with the first switch (see the overstress note). This is open. Note that the sampler bench reads its pedestal 10 ns after the sampling instant, which is now before the switch has opened at the slow corners, so pedestal_lsb there partly reads the track error. The track-and-hold bench reads the held level 35 ns after the instant, just before its next level starts.
+The peak device voltage is still above vdd, by 3 mV to 10 mV at most corners and by 29 mV at ss_cold_clow, from Miller kicks on the logic nodes and on gate_ctl and from a dip of boost_bot below vss at the turn-on. It was 40 mV to 98 mV over before the edge filters, and 0.36 V to 0.59 V over with the first switch (see the overstress note). This is open. The sampler bench read its pedestal 10 ns after the sampling instant in these runs, which is before the switch has opened at the slow corners, so pedestal_lsb there partly read the track error. It now reads it 35 ns after the instant, with the input step moved to 40 ns. The track-and-hold bench reads the held level 35 ns after the instant, just before its next level starts.
 
 Both benches need `.option reltol=1e-5`, because at the default tolerance ngspice moved the pedestal by 2 mV with the time step (doc/failures/sampling-injection-tolerance.md).

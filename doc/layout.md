@@ -1,0 +1,103 @@
+# Drawn DAC, drivers and switch
+
+Every analog block of the macro is now drawn. Besides the comparator and latch (doc/comparator.md), three short Magic scripts draw the DAC array (layout/cdac.tcl), the bottom-plate drivers (layout/cdac_driver.tcl) and the bootstrap switch (layout/bootstrap_switch.tcl). `make layout` writes their GDS to build/layout/ and prints Magic's full-rule error count for each. Each block has an analog configuration of its own in signoff/, which checks DRC in the kit's KLayout deck and in Magic's full rules, LVS against the schematic, and one row on the block alone. In signoff/kotrel.toml all five blocks carry their layout keys, so every bench of the macro (adc, model, power, decision, offset and the block benches) simulates the extracted blocks (capacitance only). The top level, kotrel_analog.sch, is still a schematic that keeps its wire estimates between the blocks (1 fF on outp and outn, 5 fF on cmp) until the macro itself is drawn.
+
+| Block | Size (um) | Area (um2) | Wiring (fF) | Row on the block alone | Figure (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|
+| cdac | 105 x 99.5 | 10448 | 664 | dac_weights.bit_error_lsb, 0.25 LSB or less | 0.071 / 0.055 / 0.092 LSB |
+| cdac_driver | 8.25 x 50.2 | 414 | 72 | sampler.settle_ns, 60 ns or less | 16.3 / 28.6 / 9.7 ns |
+| bootstrap_switch | 28.0 x 44.8 | 1253 | 106 | track_hold.hd3_db, -70 dB or less | -82.5 / -86.6 / -78.9 dB |
+
+Areas and wiring are signoff's CELL.area_um2 and CELL.wiring_fF (the sum of every extracted capacitor of the cell), and the rows come from `signoff run signoff/cdac.toml`, `signoff run signoff/cdac_driver.toml` and `signoff run signoff/bootstrap_switch.toml`, each SIGNOFF PASS.
+
+## DAC array
+
+![DAC array](layout/cdac.png)
+
+One side of the DAC is 1024 units of sky130_fd_pr__cap_mim_m3_1, 1 um by 1 um, on a 32 by 32 grid inside a ring of 132 edge dummies, 34 by 34 sites in all. Each unit is painted directly: a metal3 plate, the capm inside it with 0.14 um to spare, a strip of mimcc under the metal4 line of its column. Magic extracts each capm as its own device, so every unit keeps its own mismatch draw. The dummies have both plates on vss, so LVS drops them and every active unit sees the same neighbours.
+
+All sites sit on one pitch of 2.8 um in both directions, split rows included. Two capm plates on different metal3 plates need 1.48 um between them, and a via2 beside a lone unit of the middle rows needs metal3 0.445 um from its capm, which Magic's capm.11 keeps 1.34 um from any other capm. That sets the pitch (doc/failures/layout-dac-pitch.md), and one side is 105 um by 99.5 um.
+
+Each full row is one bit on one continuous metal3 strip, its bottom plate. From each edge inward the rows run 9 8 9 7 9 8 9 6 9 8 9 7 9 8 9, mirrored about the horizontal axis, so bit 9 has 16 rows, bit 8 eight, bit 7 four and bit 6 two, and a linear gradient cancels in every bit. The two middle rows, A above the axis and B below it, hold the rest, split about the centre:
+
+| Columns | 0-7 | 8-11 | 12-13 | 14 | 15 | 16 | 17 | 18-19 | 20-23 | 24-31 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| row A | 5 | 4 | 3 | 2 | 1 | 0 | 2 | 3 | 4 | 5 |
+| row B | 5 | 4 | 3 | 2 | 1 | term | 2 | 3 | 4 | 5 |
+
+Bits 5 to 2 sit exactly on the centre. Bit 1 is half a pitch off it in x, and bit 0 half a pitch off in x and in y. The termination unit has its bottom plate on vss, as in xschem/cdac.py.
+
+The top plates join through the mimcc strips on metal4 lines over the columns, which run north into one metal4 bus, the top port, on the side that will face the comparator. The bit buses are vertical metal3 west of the array, bot[9] nearest, each ending in a metal2 pin on the south side, and each row strip reaches its bus on the west. The split plates of the middle rows reach theirs on metal1 leads under their own metal3, which shields the leads from the top-plate lines, and metal2 stubs join each bit's two halves. No top-plate metal crosses a bit bus.
+
+Every full row has the same geometry, so its wiring to the top plate (about 0.21 fF a unit) scales with its bit weight and is a gain term. Two details keep the split rows alike: every unit's metal3 reaches 0.445 um into the gaps on both sides, joined along the row by a 1 um neck, and the top-plate lines are narrow (0.4 um), because a line fringes onto the metal3 beside its unit. The units beside a split are within 10 aF of the units inside a run. Where the top-plate lines step past the north dummies' vss contacts, they add a little to rows 32 and 31, both bit 9, which is most of the remaining bit error (doc/failures/layout-dac-middle-row-coupling.md).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Worst bit error against its unit count (bit 9), LSB | 0.071 | 0.055 | 0.092 |
+| Top-plate parasitic share, % | 2.53 | 1.98 | 3.26 |
+| Top-plate total with the switch and comparator, p side, fF | 3006.6 | 3837.8 | 2326.7 |
+
+The first two rows come from `signoff run signoff/cdac.toml`, the third from the model bench of `make datasheet`, where the switch and the comparator are extracted too. The bit errors and shares are from `signoff run signoff/cdac.toml` (dac_weights bench with its post script benches/dac_weights.py, extracted array, switches and comparator as in the deck). A bit's error is its capacitance over the mean unit of the other nine bits, less its unit count, so a common scale is no error and bit 9's error is its step's DNL at mid-scale. The parasitic share is what the top plate holds beyond the 1024 units, the switch's and comparator's input included, over its total. The plan allowed 5 %. The schematic array with its 110 fF wire estimate read 4.21 %, 3.26 % and 5.54 % at the same corners (the model page's run).
+
+## Bottom-plate drivers
+
+![drivers](layout/cdac_driver.png)
+
+The ten drivers form one column, bit 0 at the bottom and bit 9 at the top, 8.25 um wide and 50.2 um tall, to sit beside the DAC's bit buses. Each row holds two inverter columns from the kit's device generators (nf 1, n device below, p device above): the pre-inverter in an n well on vdd and the output stage in an n well on vref, as the schematic has the output PMOS's body, 1.41 um apart. Every row has its substrate taps under its own vss rail and an n tap under each well's rail. vss, vdd and vref run up the column on 1 um metal2 straps. The in[k] pins are on metal3 at the left edge and the bot[k] pins on metal3 at the right edge, the side facing the DAC. The sizes are the schematic's, with bit 9's output PMOS as one 4 um finger, so bit 9's row is taller than the others.
+
+The sampler bench times bit 9's top-plate step to within 1/8 LSB a side (1/4 LSB differential), from the logic's edge, on both edges: the fall is the n side's step through the output NMOS, the rise the p side's step through the vref PMOS, whose gate drive is only vref.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Bit 9 falling, ns | 4.7 | 9.0 | 3.0 |
+| Bit 9 rising, ns | 16.3 | 28.6 | 9.7 |
+| settle_ns, the slower, ns (row: 60 ns) | 16.3 | 28.6 | 9.7 |
+
+From `signoff run signoff/cdac_driver.toml`, with the drivers extracted and the switch and the DAC array as the sampler deck includes them (the schematic netlists). With every block extracted (`signoff sim signoff/kotrel.toml sampler --corner tt,ss_cold,ff_hot -j 1`) the drawn array's wiring slows the steps a little: 5.2 and 18.5 ns at tt, 9.8 and 31.7 ns at ss_cold, 2.2 and 11.5 ns at ff_hot (fall and rise). A copy of the deck that steps bit 8 instead of bit 9 read 13.1 and 15.7 ns at tt, 22.6 and 28.8 ns at ss_cold and 8.1 and 9.2 ns at ff_hot (fall and rise). That copy is not kept. On the schematic array, bits 9 and 8 are therefore inside the 35 ns that the planned 800 kS/s mode allows, by 6 ns at ss_cold. On the drawn array bit 9's rise at ss_cold leaves about 3 ns of that, so the faster mode will need its own settling row on the extracted blocks.
+
+## Bootstrap switch
+
+![bootstrap switch](layout/bootstrap_switch.png)
+
+CBOT (13 x 13 um) and CBOOST (12 x 12 um) lie side by side at the bottom. CBOOST's metal3 plate reaches out below its capm, because capm.11 keeps it 1.34 um from CBOT's capm, and CBOT's metal4 comes round to it through via3. Above them is the n row, then the p row in two n wells: one on vdd for the logic inverters and MLIFT, and one on boost_top for MCHGTOP and MTOP. The four edge filters are on top, each kit high-resistance poly resistor folded by the generator's own snake into 6 or 8 fingers with its 4 x 4 um MIM over it. The four MIMs share one vss plate. MDIS is four parallel 2.5 um devices, which LVS merges into the schematic's 10 um. MSW sits at the right edge with vin and vout leaving to the right on short metal2, and boost_top comes up to the p row on metal4. Every port and the eleven inner nets that the sampler bench probes are labelled.
+
+The logic tracks of each inverter first ran side by side, and their coupling (1.5 to 2.2 fF) raised the device stress by 5 to 10 mV over the schematic. vss shields between the tracks take about half of that back.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hd3_db at -1 dBFS, extracted (row: -70 dB) | -82.5 | -86.6 | -78.9 |
+| hd3_db, schematic without the wire estimates | -92.5 | -84.4 | -84.2 |
+| hd5_db, extracted | -83.5 | -84.6 | -89.3 |
+| max_stress_v, extracted, V | 1.807 | 1.511 | 1.987 |
+| Hold droop over 1.8 us, extracted, LSB | 0.0004 | below 0.0001 | 0.012 |
+
+hd3 and hd5 come from `signoff run signoff/bootstrap_switch.toml`, and the schematic row from `signoff sim signoff/bootstrap_switch.toml track_hold --corner tt,ss_cold,ff_hot --schematic`. The stress and droop rows come from ``signoff sim signoff/kotrel.toml sampler --corner tt,ss_cold,ff_hot -j 1`, with every block extracted`, extracted. The drawn switch is 5 to 10 dB worse than the schematic at tt and ff_hot and still 8.9 dB inside the row. Taking the wiring off the logic nodes moved hd3 by only 0.6 dB, and adding the gate and boost wiring to the schematic by 1 to 2 dB, so most of the difference is not explained yet. The filter nodes carry about a quarter more capacitance than their MIMs alone, so the switch opens later: the gate comes within 0.3 V of a 1.2 V input 12.4 ns after the logic's edge at tt (9.8 ns on the schematic) and 21.7 ns at ss_cold (17.5 ns), from a copy of the sampler deck with one more measure, not kept. The peak device voltage stays a few millivolts above vdd, as on the schematic, and stays open in signoff/pending.
+
+## Whole ADC, schematic blocks against extracted blocks
+
+The same benches were run on the macro before and after the three blocks were drawn. "Before" is the `make datasheet` run of the previous datasheet, with the comparator, the latch and the kit buffers already extracted and the switches, arrays and drivers as schematics with their wire estimates (110 fF on each top plate among them). "After" is the `make datasheet` run with all five blocks extracted. Transistor figures come from the adc and power benches, model figures from the model bench with the parameters that it simulates at each corner.
+
+| Figure | Source | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|---|
+| Gain error, % | adc, transistors | +4.46 | +2.86 | +3.37 | +2.22 | +5.95 | +3.66 |
+| code_error_lsb (row: 2) | adc, transistors | 0.298 | 0.383 | 0.354 | 0.657 | 0.476 | 0.567 |
+| model_error_lsb (row: 1) | adc, model against transistors | 0 | 1 | 0 | 1 | 1 | 1 |
+| noise_uv (row: 30) | model | 17.47 | 16.77 | 16.16 | 17.79 | 17.36 | 16.58 |
+| sndr_db, worst of ten draws (row: 56) | model | 59.41 | 59.27 | 59.54 | 59.39 | 58.90 | 58.83 |
+| Top-plate parasitic, p side, fF | model bench's dac_weights | 119.2 | 80.8 | 119.4 | 80.9 | 119.0 | 80.6 |
+| Top-plate parasitic share, % | the same | 4.21 | 2.69 | 3.26 | 2.11 | 5.54 | 3.46 |
+| Comparator offset sigma, 40 samples, mV (row: 10) | offset, tt | 6.43 | 6.43 | | | | |
+
+Power by block at tt, from the power bench (transistors, 20 conversions of the -1 dBFS sine, the routed logic with a gate-level run's activity):
+
+| Block | Before, uW | After, uW |
+|---|---|---|
+| Comparator | 3.16 | 3.16 |
+| DAC drivers (vref and vdd) | 2.43 | 2.92 |
+| Bootstrap switches | 0.59 | 0.76 |
+| SR latch | 0.06 | 0.07 |
+| Analog total | 6.25 | 6.91 |
+| Routed SAR logic | 18.95 | 18.95 |
+| Total (row: 80) | 25.2 | 25.86 |
+
+The drawn array carries about 81 fF on each top plate against the schematic's 119 fF, so the gain error falls by a third. The drivers now charge the drawn bottom-plate wiring, and the switches their drawn filter nodes, which shows in their power. Every row is still met. model_error_lsb reads 1 LSB at every corner, exactly the row's limit: a few codes of the 20 differ by one between the model and the transistors. code_error_lsb rose most at ss_cold (0.354 to 0.657 LSB). The model with noise off reads 0.486 LSB on the same sine there, and six of the 20 transistor codes sit one code further from mid-scale than the model's, so the transistors' gain is a little higher than the model's. Where that difference comes from has not been traced yet. The near-synchronous figure noise_sync_uv, which no row judges, rose from 27.6 uV to 44.7 uV at tt and from 35.7 uV to 49.3 uV at ff_hot with the worst mismatch draw, while the nominal array reads 24.8 uV to 27.1 uV at every corner. The offset bench loads the comparator with two MIMs, as before, so its sigma does not see the drawn blocks.
