@@ -19,36 +19,38 @@ Results
 
 The figures come from one run of
 ``signoff sim benches/mismatch.toml adc --corner tt -j 4 --out build/mismatch``
-(``make mismatch``) on the design as it stands: the bootstrap switch with its
-filtered edges, and the comparator and latch as extracted from their layout
-(parasitics "c"). The other blocks are schematics, and so were the kit
-buffers that stand for the logic's output cells, which the benches have since
-taken from the kit's own layout. The run without mismatch
-comes along because the conversion rows of the same bench ask for tt. The
-amplitude and offset are those of the sine fit, from each run's command.log.
+(``make mismatch``) on the design as it stands, with every analog block and
+the kit buffers extracted from their layout (parasitics "c"). The run without
+mismatch comes along because the conversion rows of the same bench ask for
+tt. The amplitude and offset are those of the sine fit, from each run's
+command.log.
 
 ==================  =====  ==============  ===============  ============  ======
 Run                 Seed   code_error_lsb  Amplitude (LSB)  Offset (LSB)  Status
 ==================  =====  ==============  ===============  ============  ======
-tt, no mismatch     none   0.2977          476.65           511.50        met
-tt sample 1         1      0.6311          476.76           508.65        met
-tt sample 2         2      0.5177          476.84           514.00        met
-tt sample 3         3      0.4571          476.68           510.60        met
+tt, no mismatch     none   0.3827          469.39           511.50        met
+tt sample 1         1      0.5441          469.27           513.95        met
+tt sample 2         2      0.3825          469.39           513.50        met
+tt sample 3         3      0.4673          469.34           508.55        met
 ==================  =====  ==============  ===============  ============  ======
 
-Every sample stays within the 2 LSB limit with more than 1.3 LSB to spare.
-The fitted offset moves by up to 2.9 LSB (6.7 mV) between the draws, mostly
+Every sample stays within the 2 LSB limit with more than 1.4 LSB to spare.
+The fitted offset moves by up to 3.0 LSB (7.0 mV) between the draws, mostly
 from the comparator's offset. That is a DC offset, which does not disturb a
 demodulated tone. Three samples show that mismatch does not break the
-conversion. They are too few for a yield figure.
+conversion. They are too few for a yield figure. The draws differ from those
+of the earlier runs below, because the extracted netlists hold their devices
+in another order and every finger of a drawn device draws its own mismatch.
 
-Each run took 828 s to 878 s of ngspice wall time on one thread, with seven
-ngspice runs sharing the 8 cores.
+Each run took 616 s to 661 s of ngspice wall time on one thread, with the
+crossings runs sharing the 8 cores.
 
-An earlier run of the same command, with the first switch and the schematic
-comparator, read 0.4686, 0.6052 and 0.6063 LSB for the three samples and
-0.5993 LSB without mismatch.
+The adc bench also prints model_error_lsb, against the model with its nominal
+parameters. It reads 2 and 4 LSB for samples 1 and 3, since the model has no
+mismatch there. The model_agreement row judges only the run without
+mismatch, which reads 1 LSB.
 
-signoff sim exits 1 after this run, because the adc bench also carries the
-model_agreement row, which reads a figure that only the model will print.
-The row stands in signoff/pending.
+Earlier runs of the same command read, for the three samples and without
+mismatch: 0.6311, 0.5177, 0.4571 and 0.2977 LSB with the switches, arrays and
+drivers as schematics with estimated wire loads, and 0.4686, 0.6052, 0.6063
+and 0.5993 LSB with the first switch and the schematic comparator.

@@ -43,7 +43,7 @@ names the run that made it. The comparator's noise figures are estimates from
 | conversion_typical: whole ADC at tt, every code within 2 LSB of the best-fit sine | 0.38 LSB | transistors, every block extracted, `make datasheet` (adc at tt, ss_cold, ff_hot) | met |
 | conversion: the same at every corner | 0.38 LSB at tt, 0.66 LSB at ss_cold, 0.57 LSB at ff_hot | the same run | met |
 | model_agreement: model codes within 1 LSB of transistor codes, noise off, the same sine | 1 LSB at every corner | the same run, model against transistors | met |
-| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | DECISION_FIGURE | extracted, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | met |
+| comparator_decision: 1 mV beyond offset, both signs, ss_cold, 40 samples, 20 ns or less | 6.14 ns worst of 80 decisions | extracted, `signoff sim signoff/kotrel.toml decision --corner ss_cold --samples 40 -j 3` | met |
 | comparator_offset: sigma of 40 samples at tt, 10 mV or less | 6.43 mV extracted, 5.74 mV on the schematic | `signoff sim signoff/kotrel.toml offset --corner tt --samples 40 -j 1`, and the same with `--schematic` in an earlier run | met |
 | noise: input-referred in 100 Hz around 20 kHz, 30 uV or less | 16.77 uV at tt, 17.79 uV at ss_cold, 16.58 uV at ff_hot | model, with the comparator's .noise estimate and kT/C simulated at the corner on the extracted blocks, `make datasheet` (model bench) | met |
 | sndr: 20 kHz at -1 dBFS, worst corner, 56 dB or more | 58.83 dB at ff_hot (59.27 dB at tt, 59.39 dB at ss_cold), worst of ten mismatch draws | model, the same run | met |
@@ -85,7 +85,7 @@ bootstrap switch's devices see 7 mV to 11 mV above vdd for a few nanoseconds
 at the sample edges at the sign-off corners (`signoff sim signoff/kotrel.toml
 sampler --corner tt,ss_cold,ff_hot -j 1`, extracted). doc/crossings.rst
 tables every block figure at the crossings of the ranges, and
-doc/mismatch.rst the whole ADC with three mismatch draws (MISMATCH_RANGE).
+doc/mismatch.rst the whole ADC with three mismatch draws (0.38 to 0.54 LSB).
 
 ## Pins
 
