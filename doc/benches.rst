@@ -148,35 +148,31 @@ Run times
 ---------
 
 The adc bench is the longest run. The times below are ngspice's wall time on
-one thread from one run of
-``signoff sim signoff/kotrel.toml adc --corner tt,ss_cold,ff_hot -j 3``, with
-the comparator, the latch and the kit buffers extracted and the other blocks
-as schematics, and a power run and a 40-sample offset run alongside on the
-8 cores.
+one thread from the adc runs of ``make -j 4 datasheet``, with every analog
+block and the kit buffers extracted, and the model, decision_curve and power
+runs of the same target alongside on the 8 cores. The same bench on the
+schematic switches, arrays and drivers (the previous datasheet) took 773 s,
+775 s and 760 s. The extracted netlists hold the same devices and about 80
+wiring capacitors per array, against one wire estimate per net before, so the
+drawn blocks did not slow the transient. It even ran about a quarter faster,
+with more runs sharing the cores than before. Where that difference comes
+from was not profiled.
 
 =========  =============================  ===============
 Corner     ngspice wall time, one thread  code_error_lsb
 =========  =============================  ===============
-tt         773 s                          0.298
-ss_cold    775 s                          0.354
-ff_hot     760 s                          0.476
+tt         571 s                          0.383
+ss_cold    546 s                          0.657
+ff_hot     594 s                          0.567
 =========  =============================  ===============
 
-The model bench took 301 s at tt, 301 s at ss_cold and 293 s at ff_hot in one
-run of ``signoff sim signoff/kotrel.toml model --corner tt,ss_cold,ff_hot -j 3``,
-on one thread each (doc/model.rst). The adc bench, which now also runs three
-block decks and the model, took 9.0 minutes at tt, 472 s of it in ngspice.
+In the same run the model bench took 330 s at tt, 339 s at ss_cold and 328 s
+at ff_hot (about 90 s of it in the block decks), and the power bench 82 s of
+flow and 556 s of ngspice. The whole target took 11.1 minutes.
 
-One run of ``.ci/run`` on a clean clone of commit 98426cc, with an empty HOME
-and nothing else running, took 1228 s (20.5 minutes) from start to exit,
-inside the 30 minute aim. The build and the tests took about a minute, the
-comparator's configuration about a minute, the rows of signoff/kotrel.toml
-630 s (the adc runs at the three corners set the pace, with the model, power,
-flow and logic benches beside them), and its three faults 556 s, most of it
-the model bench rerun at the three corners under fault_circuit_model.
+The analog configurations of the drawn blocks are short. ``signoff run`` took
+12 s on signoff/comparator.toml, 4 s on signoff/cdac.toml (the 1024-unit array
+extracts in about a second), 25 s on signoff/cdac_driver.toml and 60 s on
+signoff/bootstrap_switch.toml, each run alone on the idle machine.
 
-The power bench took 532 s in one run of
-``signoff sim signoff/kotrel.toml power --corner tt -j 1`` (67 s of flow on
-two cores, 1 s of gate-level simulation and 461 s of ngspice on one thread),
-and the flow bench 68 s in one run of
-``signoff sim signoff/kotrel.toml flow --corner tt -j 1``.
+CI_TIME

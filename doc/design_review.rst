@@ -246,9 +246,10 @@ arithmetic against the kit's rule decks and ran no simulation.
        (the p side) as well as its falling step, and the driver row takes
        the slower. The 800 kS/s mode, its 35 ns settling row and the 288 ns
        track are not built yet.
-     - settle row of signoff/cdac_driver.toml for 400 kS/s: 28.6 ns worst,
-       at ss_cold on the rise (extracted). Nothing covers the faster mode
-       yet.
+     - settle row of signoff/cdac_driver.toml for 400 kS/s: 25.2 ns worst,
+       at ss_cold on the rise (drivers extracted), and 31.7 ns with every
+       block extracted (sampler bench of signoff/kotrel.toml). Nothing
+       covers the faster mode yet.
    * - B4
      - CI took 20.5 minutes, 9.3 of them in the faults. The mode's rows at
        three corners and three new analog configurations add 8 to 11

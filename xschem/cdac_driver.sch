@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l9 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l10 sig_type=std_logic lab=drive_n[9]}
 C {devices/lab_pin.sym} 20 -210 0 0 {name=l11 sig_type=std_logic lab=bot[9]}
 C {devices/lab_pin.sym} 20 -240 0 0 {name=l12 sig_type=std_logic lab=vref}
-T {sized for the rise from vref, the slower edge: 29 ns to 1/4 LSB at ss_cold} 60 -260 0 0 0.25 0.25 {}
+T {sized for the rise from vref, the slower edge: about 30 ns to 1/4 LSB at ss_cold} 60 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNOUT9
 L=0.15
 W=1.5

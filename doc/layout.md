@@ -5,7 +5,7 @@ Every analog block of the macro is now drawn. Besides the comparator and latch (
 | Block | Size (um) | Area (um2) | Wiring (fF) | Row on the block alone | Figure (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|
 | cdac | 105 x 99.5 | 10448 | 664 | dac_weights.bit_error_lsb, 0.25 LSB or less | 0.071 / 0.055 / 0.092 LSB |
-| cdac_driver | 8.25 x 50.2 | 414 | 72 | sampler.settle_ns, 60 ns or less | 16.3 / 28.6 / 9.7 ns |
+| cdac_driver | 8.25 x 50.2 | 414 | 72 | sampler.settle_ns, 60 ns or less | 13.9 / 25.2 / 8.0 ns |
 | bootstrap_switch | 28.0 x 44.8 | 1253 | 106 | track_hold.hd3_db, -70 dB or less | -82.5 / -86.6 / -78.9 dB |
 
 Areas and wiring are signoff's CELL.area_um2 and CELL.wiring_fF (the sum of every extracted capacitor of the cell), and the rows come from `signoff run signoff/cdac.toml`, `signoff run signoff/cdac_driver.toml` and `signoff run signoff/bootstrap_switch.toml`, each SIGNOFF PASS.
@@ -49,11 +49,11 @@ The sampler bench times bit 9's top-plate step to within 1/8 LSB a side (1/4 LSB
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bit 9 falling, ns | 4.7 | 9.0 | 3.0 |
-| Bit 9 rising, ns | 16.3 | 28.6 | 9.7 |
-| settle_ns, the slower, ns (row: 60 ns) | 16.3 | 28.6 | 9.7 |
+| Bit 9 falling, ns | 4.1 | 8.1 | 2.5 |
+| Bit 9 rising, ns | 13.9 | 25.2 | 8.0 |
+| settle_ns, the slower, ns (row: 60 ns) | 13.9 | 25.2 | 8.0 |
 
-From `signoff run signoff/cdac_driver.toml`, with the drivers extracted and the switch and the DAC array as the sampler deck includes them (the schematic netlists). With every block extracted (`signoff sim signoff/kotrel.toml sampler --corner tt,ss_cold,ff_hot -j 1`) the drawn array's wiring slows the steps a little: 5.2 and 18.5 ns at tt, 9.8 and 31.7 ns at ss_cold, 2.2 and 11.5 ns at ff_hot (fall and rise). A copy of the deck that steps bit 8 instead of bit 9 read 13.1 and 15.7 ns at tt, 22.6 and 28.8 ns at ss_cold and 8.1 and 9.2 ns at ff_hot (fall and rise). That copy is not kept. On the schematic array, bits 9 and 8 are therefore inside the 35 ns that the planned 800 kS/s mode allows, by 6 ns at ss_cold. On the drawn array bit 9's rise at ss_cold leaves about 3 ns of that, so the faster mode will need its own settling row on the extracted blocks.
+From `signoff run signoff/cdac_driver.toml`, with the drivers extracted and the switch and the DAC array as the sampler deck includes them (the schematic netlists). With every block extracted (`signoff sim signoff/kotrel.toml sampler --corner tt,ss_cold,ff_hot -j 1`) the drawn array's wiring slows the steps a little: 5.2 and 18.5 ns at tt, 9.8 and 31.7 ns at ss_cold, 2.2 and 11.5 ns at ff_hot (fall and rise). A copy of the deck that steps bit 8 instead of bit 9, run while the schematic array still carried its wire estimates, read 13.1 and 15.7 ns at tt, 22.6 and 28.8 ns at ss_cold and 8.1 and 9.2 ns at ff_hot (fall and rise). That copy is not kept. On the schematic array, bits 9 and 8 are therefore inside the 35 ns that the planned 800 kS/s mode allows, by 6 ns at ss_cold. On the drawn array bit 9's rise at ss_cold leaves about 3 ns of that, so the faster mode will need its own settling row on the extracted blocks.
 
 ## Bootstrap switch
 
