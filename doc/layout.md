@@ -16,7 +16,7 @@ Areas and wiring are signoff's CELL.area_um2 and CELL.wiring_fF (the sum of ever
 
 One side of the DAC is 1024 units of sky130_fd_pr__cap_mim_m3_1, 1 um by 1 um, on a 32 by 32 grid inside a ring of 132 edge dummies, 34 by 34 sites in all. Each unit is painted directly: a metal3 plate, the capm inside it with 0.14 um to spare, a strip of mimcc under the metal4 line of its column. Magic extracts each capm as its own device, so every unit keeps its own mismatch draw. The dummies have both plates on vss, so LVS drops them and every active unit sees the same neighbours.
 
-All sites sit on one pitch of 2.8 um in both directions, split rows included. Two capm plates on different metal3 plates need 1.48 um between them, and a via2 beside a lone unit of the middle rows needs metal3 0.445 um from its capm, which Magic's capm.11 keeps 1.34 um from any other capm. That sets the pitch (doc/failures/layout-dac-pitch.md), and one side is 105 um by 99.5 um.
+All sites sit on one pitch of 2.8 um in both directions, split rows included. Two capm plates on different metal3 plates need 1.48 um between them. A via2 beside a lone unit of the middle rows needs metal3 reaching 0.445 um from its capm, and Magic's capm.11 keeps any other metal3 1.34 um from a capm, so two capms on different plates must be 1.785 um apart. That sets the pitch (doc/failures/layout-dac-pitch.md), and one side is 105 um by 99.5 um.
 
 Each full row is one bit on one continuous metal3 strip, its bottom plate. From each edge inward the rows run 9 8 9 7 9 8 9 6 9 8 9 7 9 8 9, mirrored about the horizontal axis, so bit 9 has 16 rows, bit 8 eight, bit 7 four and bit 6 two, and a linear gradient cancels in every bit. The two middle rows, A above the axis and B below it, hold the rest, split about the centre:
 
