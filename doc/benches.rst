@@ -175,4 +175,12 @@ The analog configurations of the drawn blocks are short. ``signoff run`` took
 extracts in about a second), 25 s on signoff/cdac_driver.toml and 60 s on
 signoff/bootstrap_switch.toml, each run alone on the idle machine.
 
-CI_TIME
+One run of ``.ci/run`` on a clean clone of commit 14089ab, with an empty HOME
+and nothing else running, took 1641 s (27.4 minutes) from start to exit,
+inside the 30 minute aim but with less room than before (1228 s on the
+schematic blocks). The build and the tests took about a minute, the four
+analog configurations of the drawn blocks about two minutes between them,
+the rows of signoff/kotrel.toml 870 s (630 s before, the three adc runs still
+setting the pace beside the model, power, flow and logic benches) and its
+three faults 638 s, most of it the model bench rerun at the three corners
+under fault_circuit_model.

@@ -117,7 +117,7 @@ where that run does not exist yet.
        limit is 20 ns, and fault_layout (a via left out of the layout
        script) fails LVS of signoff/comparator.toml. fault_circuit_model
        (bit 8 of the DAC drawn and typed 1 um by 1.25 um, see B2) gives an
-       SNDR of 24.52 dB at tt against the 56 dB row, and fault_logic (the
+       SNDR of 24.06 dB to 24.97 dB against the 56 dB row, and fault_logic (the
        result taken before the last decision is stored) gives 3130 failures
        in the logic bench.
    * - R10
@@ -234,8 +234,10 @@ arithmetic against the kit's rule decks and ran no simulation.
        worked out before planting. The logic fault is rebased when the RTL
        changes, which has not happened yet.
      - The faults check of ``signoff run signoff/kotrel.toml``
-       (fault_circuit_model on spec:sndr). A patched copy read 24.52 dB at
-       tt (``signoff sim signoff/kotrel.toml model --corner tt``).
+       (fault_circuit_model on spec:sndr): 24.06 dB to 24.97 dB at the
+       three corners in the CI run of commit 14089ab. A patched copy read
+       24.52 dB at tt (``signoff sim signoff/kotrel.toml model --corner
+       tt``).
    * - B3
      - At 10.4 MHz a half cycle is 48 ns and the logic's outputs may leave
        5 ns late. A driver that just meets 60 ns leaves 2.4 LSB at the
@@ -258,7 +260,9 @@ arithmetic against the kit's rule decks and ran no simulation.
      - Only the mode's conversion and power at tt are to run in CI, and
        doc/benches.rst keeps the measured CI time. The three new analog
        configurations are in CI now. The mode is not built yet.
-     - CI time in doc/benches.rst.
+     - CI time in doc/benches.rst: 1641 s (27.4 minutes) on a clean clone
+       with the three new configurations and every block extracted, before
+       any part of the faster mode.
    * - B5
      - Once kotrel_analog is drawn, its extracted netlist has one vdd and one
        vref net, so the power bench cannot place a meter per block, and

@@ -235,8 +235,9 @@ SAR with that one weight wrong reads 23.9 dB at -1 dBFS (a numpy model of the
 conversion, worked out before the fault was planted). The model bench takes
 its bit weights from the extracted array and reads 24.52 dB at tt against the
 56 dB row, with hd3_db at -31.1 dB, from ``signoff sim signoff/kotrel.toml
-model --corner tt`` on a patched copy of the tree. The other two corners were
-not run by hand; the faults check of ``signoff run`` runs all three.
+model --corner tt`` on a patched copy of the tree. The faults check of
+``signoff run`` on a clean clone of commit 14089ab read 24.06 dB to 24.97 dB
+over the three corners.
 
 Model agreement
 ---------------
